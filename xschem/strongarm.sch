@@ -29,8 +29,8 @@ C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=RFP}
 C {lab_pin.sym} 500 -70 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 500 -100 0 0 {name=l16 lab=VSS}
 T {tail} -40 10 0 0 0.3 0.3 {}
-T {W for 520 ps at ss_cold, min L} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W and min L for speed: clock to D 431 ps at ss_cold in tcq} -40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=VSS}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 180 -330 0 0 {name=l25 lab=Y}
 C {lab_pin.sym} 140 -300 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 180 -270 0 0 {name=l27 lab=Q}
 C {lab_pin.sym} 180 -300 0 0 {name=l28 lab=VSS}
-T {min L, speed} 240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min L; W for the regeneration at ss_hot, where X and Y meet near 0.45 V} 240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=M5 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 -420 0 0 {name=l30 lab=Y}
 C {lab_pin.sym} 20 -390 0 0 {name=l31 lab=X}
 C {lab_pin.sym} 20 -420 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -420 0 0 {name=M6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -420 0 0 {name=M6 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -450 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 140 -420 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 180 -390 0 0 {name=l35 lab=Y}
