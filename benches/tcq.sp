@@ -1,0 +1,47 @@
+tcq: clock edge to D of one slice, 5 mV overdrive, each decision after an opposite one
+.param vdd=1.2 fclk=1e9 vcm=0.75 overdrive=5m
+.param per={1/fclk} tedge=0.5n
+.include ../spice/slice.spice
+
+* supply and clock
+vdd vdd 0 {vdd}
+vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
+rclk clks clk 50
+
+* input alternating +-5 mV, moved during precharge
+vdiff vd 0 pulse({-overdrive} {overdrive} {tedge+0.6*per} 50p 50p {per-50p} {2*per})
+binp inps 0 v={vcm}+0.5*v(vd)
+binn inns 0 v={vcm}-0.5*v(vd)
+rinp inps inp 50
+rinn inns inn 50
+
+* references and calibration common mode
+vcm cms 0 {vcm}
+rrfp cms rfp 50
+rrfn cms rfn 50
+rcmp cms vcmp 50
+rcmn cms vcmn 50
+
+* trim at the balance point (code 31, H = 1), gates on the pins
+vhigh high 0 {vdd}
+rhigh high trim 1k
+rlow 0 low 1k
+xs vdd 0 clk inp inn rfp rfn vcmp vcmn low low trim trim trim trim trim trim d db slice
+
+* the logic's flip-flop D pin and 5 fF of wire, on a supply of their own
+vddl vddl 0 {vdd}
+xload q qn 0 d vddl vddl 0 sg13g2_dfrbp_1
+cwire d 0 5f
+
+.ic v(d)=0 v(db)={vdd}
+.tran {per/4} {tedge+12*per}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vdd = v(vdd)
+let clk = v(clk)
+let d = v(d)
+wrdata record.txt clk d vdd
+.endc
+.end

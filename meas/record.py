@@ -1,0 +1,116 @@
+"""Records written by the benches (ngspice wrdata with one time column and vector names), and the
+clock edges and decisions read from them."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The record cannot give the figure: a missing file or column, a garbled line, too few edges."""
+
+
+def read(path, names):
+    """{name: array} of the named columns and time. Every row must hold one number per column; lines
+    that start with # are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no record {path}")
+    lines = [line for line in path.read_text().split("\n") if not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line names no columns")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: a row is not numbers ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: ragged or non-finite rows")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: table[:, header.index(name)] for name in ["time", *names]}
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, rising or falling, by linear interpolation."""
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before, after = signal[index], signal[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, signal, moments):
+    return np.interp(moments, time, signal)
+
+
+def clock_edges(record, vdd):
+    """Rising clock edges (50%) and the clock period, from the column clk."""
+    edges = crossings(record["time"], record["clk"], vdd / 2)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three rising clock edges")
+    return edges, float(np.median(np.diff(edges)))
+
+
+def decisions(record, name, edges, period, vdd, guard=0.02):
+    """The decision made at each edge: the output just before the next edge, as 1, 0 or -1 where it is
+    not a valid logic level (an undecided comparator)."""
+    level = at(record["time"], record[name], edges + period * (1 - guard)) / vdd
+    return np.where(level > 0.9, 1, np.where(level < 0.1, 0, -1))
+
+
+def supply(record):
+    vdd = float(np.median(record["vdd"]))
+    if not 0.5 < vdd < 2.0:
+        raise MeasureError(f"the supply column reads {vdd:g} V")
+    return vdd
+
+
+def threshold(inputs, decided, previous=None):
+    """The input at which the decisions turn from 0 to 1: midway between the highest input decided 0
+    and the lowest decided 1. With previous (0 or 1), only the decisions that followed such a decision
+    count, which separates the thresholds after a 0 and after a 1 even where the output chatters.
+    Raises where the sweep holds no crossing or an undecided comparator."""
+    if np.any(decided < 0):
+        raise MeasureError("an undecided comparator inside the sweep")
+    if previous is not None:
+        chosen = np.concatenate([[False], decided[:-1] == previous])
+        inputs, decided = inputs[chosen], decided[chosen]
+    zeros, ones = inputs[decided == 0], inputs[decided == 1]
+    if not len(zeros) or not len(ones):
+        raise MeasureError("no crossing inside the sweep")
+    return (zeros.max() + ones.min()) / 2
+
+
+def record_path(argv):
+    """The record named on the command line, or record.txt in the bench's run folder."""
+    if len(argv) > 1:
+        return Path(argv[1])
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("give a record, or run under signoff (SIGNOFF_DIR)")
+    return Path(folder) / "record.txt"
+
+
+def main(measure):
+    """Run measure(path) -> {figure: value}, print each as 'name = value', and fail loudly."""
+    try:
+        figures = measure(record_path(sys.argv))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
