@@ -83,15 +83,24 @@ def threshold(inputs, decided, previous=None):
     """The input at which the decisions turn from 0 to 1: midway between the highest input decided 0
     and the lowest decided 1. With previous (0 or 1), only the decisions that followed such a decision
     count, which separates the thresholds after a 0 and after a 1 even where the output chatters.
-    Raises where the sweep holds no crossing or an undecided comparator."""
-    if np.any(decided < 0):
-        raise MeasureError("an undecided comparator inside the sweep")
+    A comparator fed its own threshold may be left undecided at the sampling instant. Such a decision
+    is dropped where its input lies between the highest 0 and the lowest 1, since it marks the
+    crossing, and the decision after it counts as following the last decided one. Anywhere else an
+    undecided comparator raises, as does a sweep with no crossing."""
+    undecided = inputs[decided < 0]
     if previous is not None:
-        chosen = np.concatenate([[False], decided[:-1] == previous])
+        held = decided.copy()
+        for index in range(1, len(held)):
+            if held[index] < 0:
+                held[index] = held[index - 1]
+        chosen = np.concatenate([[False], held[:-1] == previous])
         inputs, decided = inputs[chosen], decided[chosen]
     zeros, ones = inputs[decided == 0], inputs[decided == 1]
     if not len(zeros) or not len(ones):
         raise MeasureError("no crossing inside the sweep")
+    low, high = sorted((zeros.max(), ones.min()))
+    if np.any((undecided < low) | (undecided > high)):
+        raise MeasureError("an undecided comparator away from the crossing")
     return (zeros.max() + ones.min()) / 2
 
 

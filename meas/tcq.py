@@ -1,6 +1,7 @@
 """Clock to D: from each rising clock edge at the slice's pin to the first crossing of D within that
 cycle, both at half the supply. The bench alternates the input, so D toggles every cycle. The figure
-is the worse edge; a cycle in which D does not cross makes the figure a whole period."""
+is the worse edge; a cycle in which D does not cross, or an edge of D that never comes, makes the
+figure a whole period, a lower bound that fails any limit below it."""
 
 import numpy as np
 
@@ -13,6 +14,8 @@ def measure(path):
     record = read(path, ["clk", "d", "vdd"])
     vdd = supply(record)
     edges, period = clock_edges(record, vdd)
+    if len(edges) < SETTLE + 2:
+        raise MeasureError(f"{len(edges)} clock edges; the first {SETTLE} only settle the bench")
     rises = crossings(record["time"], record["d"], vdd / 2, rising=True)
     falls = crossings(record["time"], record["d"], vdd / 2, rising=False)
     delays, missed = {"rise": [], "fall": []}, 0
@@ -25,9 +28,8 @@ def measure(path):
             delays["fall"].append(fall[0] - edge)
         else:
             missed += 1
-    if not delays["rise"] or not delays["fall"]:
-        raise MeasureError("the record holds no rising or no falling decision after the first cycles")
-    rise, fall = max(delays["rise"]) * 1e12, max(delays["fall"]) * 1e12
+    rise = max(delays["rise"], default=period) * 1e12
+    fall = max(delays["fall"], default=period) * 1e12
     worst = max(rise, fall)
     if missed:
         print(f"note: D did not cross in {missed} cycles; the delay is at least a period")

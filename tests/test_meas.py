@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import cal
@@ -39,6 +40,18 @@ def test_clock_to_d_counts_from_the_rising_clock_edge(tmp_path):
     swapped.write_text("\n".join([text[2]] + [" ".join(row) for row in rows]) + "\n")
     found = tcq.measure(swapped)
     assert found["rise_ps"] == pytest.approx(310 + 500, abs=1) or found["rise_ps"] != pytest.approx(310, abs=5)
+
+
+def test_clock_to_d_reads_a_stuck_output_as_a_whole_period(tmp_path):
+    lines = [line for line in (CASES / "tcq_rise_slower.txt").read_text().split("\n")
+             if line.strip() and not line.startswith("#")]
+    d = lines[0].split().index("d")
+    stuck = [lines[0]] + [" ".join("0" if index == d else value for index, value in enumerate(line.split()))
+                          for line in lines[1:]]
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(stuck) + "\n")
+    found = tcq.measure(path)
+    assert found["delay_ps"] == pytest.approx(1000, rel=0.01)
 
 
 @pytest.mark.parametrize("name, after0, after1, untrimmed", [
@@ -110,6 +123,19 @@ def test_missing_column_fails(tmp_path):
     damaged.write_text("\n".join(lines))
     with pytest.raises(record.MeasureError, match="vref"):
         thr.measure(damaged)
+
+
+def test_threshold_drops_an_undecided_decision_at_the_crossing_only():
+    inputs = np.array([-0.6, -0.3, 0.0, 0.3, 0.6, 0.9]) * 1e-3
+    decided = np.array([0, 0, -1, 1, 1, 1])
+    assert record.threshold(inputs, decided) == pytest.approx(0.0)
+    decided = np.array([0, 0, 0, -1, 1, 1])
+    assert record.threshold(inputs, decided) == pytest.approx(0.3e-3)
+    decided = np.array([1, 1, -1, 0, 0, 0])[::-1]
+    assert record.threshold(inputs, decided, previous=0) == pytest.approx(0.3e-3)
+    decided = np.array([0, 0, 0, 1, 1, -1])
+    with pytest.raises(record.MeasureError, match="undecided"):
+        record.threshold(inputs, decided)
 
 
 def run_offset_deck(offset, folder):
