@@ -16,20 +16,20 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {small: CLK input load} -60 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l5 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} -20 -40 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -10 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {strong: fast CK rise} -60 5 0 0 0.2 0.2 {}
 T {output} 260 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {62 ps into 30 fF, ss_cold} 240 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {for the tail and 8 um precharge devices} 240 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=l13 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 -40 0 0 {name=l14 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} 320 -10 0 1 {name=l15 sig_type=std_logic lab=VSS}

@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {input inverters} -40 -360 0 0 0.3 0.3 {}
-T {X and Y each see one inverter and one PMOS gate, off while they are high whatever D holds, so the stored state barely loads them} -40 -330 0 0 0.2 0.2 {}
-T {wide p, small n: an early trip on the falling X or Y} -40 -305 0 0 0.2 0.2 {}
+T {wide p, small n: early trip on a falling X or Y} -40 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=lM1_20_-230 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=lM1_-20_-200 lab=SB}
@@ -28,9 +27,8 @@ C {lab_pin.sym} 140 -80 0 0 {name=lM4_140_-80 lab=RB}
 C {lab_pin.sym} 180 -50 0 0 {name=lM4_180_-50 lab=VSS}
 C {lab_pin.sym} 180 -80 0 0 {name=lM4_180_-80 lab=VSS}
 T {output drivers} 320 -360 0 0 0.3 0.3 {}
-T {each output rises through a PMOS on X or Y and falls through an NMOS on the other side's inverter,} 320 -330 0 0 0.2 0.2 {}
-T {so both edges of D take one stage after X or Y (the NAND latch took three for one edge)} 320 -305 0 0 0.2 0.2 {}
-T {sized for the flip-flop's D pin and 6 fF of wire at ss_cold} 320 -280 0 0 0.2 0.2 {}
+T {Each output rises through a PMOS on X or Y and falls through an NMOS on the other inverter,} 320 -330 0 0 0.2 0.2 {}
+T {so every edge of D is one stage after X or Y. A NAND latch puts one edge two stages behind.} 320 -305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=M5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -230 0 0 {name=lM5_380_-230 lab=VDD}
 C {lab_pin.sym} 340 -200 0 0 {name=lM5_340_-200 lab=SB}
@@ -51,29 +49,41 @@ C {lab_pin.sym} 540 -110 0 0 {name=lM8_540_-110 lab=QB}
 C {lab_pin.sym} 500 -80 0 0 {name=lM8_500_-80 lab=SI}
 C {lab_pin.sym} 540 -50 0 0 {name=lM8_540_-50 lab=VSS}
 C {lab_pin.sym} 540 -80 0 0 {name=lM8_540_-80 lab=VSS}
-T {keeper} 700 -360 0 0 0.3 0.3 {}
-T {holds D through the precharge, when all four drivers are off;} 700 -330 0 0 0.2 0.2 {}
-T {a third of the drivers, yet a latch of its own that resolves a D left midway by a slow decision} 700 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 760 -230 0 0 {name=lM9_760_-230 lab=VDD}
-C {lab_pin.sym} 720 -200 0 0 {name=lM9_720_-200 lab=Q}
-C {lab_pin.sym} 760 -170 0 0 {name=lM9_760_-170 lab=QB}
-C {lab_pin.sym} 760 -200 0 0 {name=lM9_760_-200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -80 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -110 0 0 {name=lM10_760_-110 lab=QB}
-C {lab_pin.sym} 720 -80 0 0 {name=lM10_720_-80 lab=Q}
-C {lab_pin.sym} 760 -50 0 0 {name=lM10_760_-50 lab=VSS}
-C {lab_pin.sym} 760 -80 0 0 {name=lM10_760_-80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 0 {name=lM11_920_-230 lab=VDD}
-C {lab_pin.sym} 880 -200 0 0 {name=lM11_880_-200 lab=QB}
-C {lab_pin.sym} 920 -170 0 0 {name=lM11_920_-170 lab=Q}
-C {lab_pin.sym} 920 -200 0 0 {name=lM11_920_-200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -80 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -110 0 0 {name=lM12_920_-110 lab=Q}
-C {lab_pin.sym} 880 -80 0 0 {name=lM12_880_-80 lab=QB}
-C {lab_pin.sym} 920 -50 0 0 {name=lM12_920_-50 lab=VSS}
-C {lab_pin.sym} 920 -80 0 0 {name=lM12_920_-80 lab=VSS}
+T {state compensation} 680 -360 0 0 0.3 0.3 {}
+T {M5's gate load on X depends on D. M13, a PMOS capacitor on QB, carries the opposite dependence,} 680 -330 0 0 0.2 0.2 {}
+T {so X sees the same load after a 0 and after a 1 (half the driver's width, from the cal bench).} 680 -305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -200 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -230 0 0 {name=lM13_740_-230 lab=QB}
+C {lab_pin.sym} 700 -200 0 0 {name=lM13_700_-200 lab=SB}
+C {lab_pin.sym} 740 -170 0 0 {name=lM13_740_-170 lab=QB}
+C {lab_pin.sym} 740 -200 0 0 {name=lM13_740_-200 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -200 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -230 0 0 {name=lM14_900_-230 lab=Q}
+C {lab_pin.sym} 860 -200 0 0 {name=lM14_860_-200 lab=RB}
+C {lab_pin.sym} 900 -170 0 0 {name=lM14_900_-170 lab=Q}
+C {lab_pin.sym} 900 -200 0 0 {name=lM14_900_-200 lab=VDD}
+T {keeper} 1040 -360 0 0 0.3 0.3 {}
+T {Holds D through precharge. At half the drivers it still resolves, before the next edge, a D left midway by a decision near metastability.} 1040 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -230 0 0 {name=lM9_1100_-230 lab=VDD}
+C {lab_pin.sym} 1060 -200 0 0 {name=lM9_1060_-200 lab=Q}
+C {lab_pin.sym} 1100 -170 0 0 {name=lM9_1100_-170 lab=QB}
+C {lab_pin.sym} 1100 -200 0 0 {name=lM9_1100_-200 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -80 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -110 0 0 {name=lM10_1100_-110 lab=QB}
+C {lab_pin.sym} 1060 -80 0 0 {name=lM10_1060_-80 lab=Q}
+C {lab_pin.sym} 1100 -50 0 0 {name=lM10_1100_-50 lab=VSS}
+C {lab_pin.sym} 1100 -80 0 0 {name=lM10_1100_-80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 -230 0 0 {name=lM11_1260_-230 lab=VDD}
+C {lab_pin.sym} 1220 -200 0 0 {name=lM11_1220_-200 lab=QB}
+C {lab_pin.sym} 1260 -170 0 0 {name=lM11_1260_-170 lab=Q}
+C {lab_pin.sym} 1260 -200 0 0 {name=lM11_1260_-200 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -80 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 -110 0 0 {name=lM12_1260_-110 lab=Q}
+C {lab_pin.sym} 1220 -80 0 0 {name=lM12_1220_-80 lab=QB}
+C {lab_pin.sym} 1260 -50 0 0 {name=lM12_1260_-50 lab=VSS}
+C {lab_pin.sym} 1260 -80 0 0 {name=lM12_1260_-80 lab=VSS}
 C {iopin.sym} -300 -180 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=SB}
