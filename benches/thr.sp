@@ -22,15 +22,16 @@ rrefn refns refn 50
 vvref vrefv 0 {vref}
 
 * calibration with the input at the upper window's start, then 50 cycles for the taps to recharge
-* after CAL falls; then up through +2/3 vref by 0.3 mV (edges 130 to 190), then down through
-* -2/3 vref (191 to 251), each +-9 mV about its target
-bdiff vd 0 v={2*vref/3-9m} + 0.3m*stair(time, move(130), 60) - {4*vref/3}*ramp(time, move(190))
-+ - 0.3m*stair(time, move(191), 60)
+* after CAL falls; then up through +2/3 vref by 0.3 mV (edges 130 to 130+n), then down through
+* -2/3 vref (131+n to 131+2n), each +-win about its target: the allowance and 2 mV more
+.param win={4m+0.02*vref} n={floor(2*win/0.3m+0.5)}
+bdiff vd 0 v={2*vref/3-win} + 0.3m*stair(time, move(130), n) - {4*vref/3}*ramp(time, move(130+n))
++ - 0.3m*stair(time, move(131+n), n)
 binp inps 0 v={vcm}+0.5*v(vd)
 binn inns 0 v={vcm}-0.5*v(vd)
 rinp inps inp 50
 rinn inns inn 50
-vphase phase 0 pwl(0 1 {move(129)} 1 {move(129)+slew} 2 {move(190)} 2 {move(190)+slew} 3)
+vphase phase 0 pwl(0 1 {move(129)} 1 {move(129)+slew} 2 {move(130+n)} 2 {move(130+n)+slew} 3)
 vrst rstn 0 pwl(0 0 {move(3)} 0 {move(3)+50p} {vdd})
 
 * calibration logic in Icarus; the delays are the kit flip-flop's
@@ -58,7 +59,7 @@ cwire1 d1 0 5f
 cwire0 d0 0 5f
 
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
-.tran {per/4} {tedge+252*per}
+.tran {per/4} {tedge+(132+2*n)*per}
 .control
 set wr_singlescale
 set wr_vecnames
