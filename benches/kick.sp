@@ -1,5 +1,5 @@
-kick: kickback of the three comparators at the slicer's input, behind a 50-ohm source
-.param vdd=1.2 vcm=0.75 vref=0.1 level=5m
+kick: kickback of the three comparators at the slicer's input, behind a 50-ohm source, at the top PAM4 level
+.param vdd=1.2 vcm=0.75 vref=0.1 level=100m
 .param per=1n tedge=0.5n
 .include ../spice/slice.spice
 .include ../spice/slicer.spice
@@ -9,7 +9,8 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
 rclk clks clk 50
 
-* reference and a steady input, each side through 50 ohm
+* reference and a steady input, each side through 50 ohm; the kick grows with the input
+* (0.7 mV at 5 mV, 14 mV at 100 mV at tt), so the input sits at the top PAM4 level
 vrefp refps 0 {vcm+vref/2}
 vrefn refns 0 {vcm-vref/2}
 rrefp refps refp 50

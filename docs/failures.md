@@ -81,10 +81,12 @@ moved outward by more than 9 mV at tt with a 100 mV reference. An rppd resistor 
 in series with each reference pin inside caltg, close to the line's 50 ohm plus the mux, and the
 error fell to 0.46 mV in the same run on the first core.
 
-## kick bench: the measure of v(inp,inn) failed
+## kick bench: the first deck read the kickback at a small input
 
-ngspice's .meas did not find the vector v(inp,inn) in the kick deck. The deck now forms the
-difference in a behavioural source that loads nothing and measures that node.
+The first kick deck held the input at 5 mV and read 0.7 mV of differential kickback at the pins.
+The kick grows with the input, because the pair that wins pulls its drain down fastest, and at the
+top PAM4 level (100 mV) it is 14.1 mV at tt (kick runs of 2026-12-25). The deck now holds the input at
+that level, and the stretch row kickback is missed.
 
 ## The offset during calibration differs from the offset in use
 
