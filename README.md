@@ -48,10 +48,10 @@ A final code of 0 or 63 raises `saturated`. Calibration takes 72 cycles from res
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads, in the sign-off
-run of 2026-12-25 (`signoff run signoff/slicer.toml`, verdict SIGNOFF OPEN), over the four corners
-tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C). Kickback comes
-from the kick runs of the same day at the four corners. A row not met stands in signoff/pending.
+Every figure below comes from the transistor schematics with estimated wire loads, in the CI run of
+2026-12-25 on a clean clone (`signoff run signoff/slicer.toml`, verdict SIGNOFF OPEN), over the four
+corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C). A row not
+met stands in signoff/pending.
 
 | row | limit | figure | met |
 |---|---|---|---|
