@@ -189,10 +189,10 @@ budget:
      -
 
 The whole slicer holds 315 sg13_lv devices (105 a slice) besides the flip-flops that load D, so thr
-and pam4 cost about 2.4 s for every
-nanosecond simulated. The spec check of that run took 1323 s, with thr's windows narrowed to the
-allowance and 2 mV more about each target (from 9 mV), which cut its runs by a quarter. CI, run once on a clean clone with an empty HOME, took 23 minutes in
-all (pytest 47 s, the spec check 1356 s), within the 30 minutes aimed at.
+and pam4 cost about 2.4 s for every nanosecond simulated. The spec check of that run took 1323 s,
+with thr's windows narrowed to the allowance and 2 mV more about each target (from 9 mV), which cut
+its run time by a fifth. CI, run once on a clean clone with an empty HOME, took 23 minutes in all
+(pytest 47 s, the spec check 1356 s), within the 30 minutes aimed at.
 
 Trim strength
 -------------
