@@ -7,17 +7,13 @@ which is then a lower bound."""
 
 import numpy as np
 
-from record import MeasureError, at, clock_edges, decisions, main, read, supply, threshold
+from record import MeasureError, at, decisions, main, read, sweep, threshold
 
 
 def measure(path):
     record = read(path, ["clk", "vin", "d", "phase", "done", "vdd"])
-    vdd = supply(record)
-    edges, period = clock_edges(record, vdd)
-    edges = edges[:-1]
-    inputs = at(record["time"], record["vin"], edges)
+    vdd, edges, period, inputs, phase = sweep(record)
     decided = decisions(record, "d", edges, period, vdd)
-    phase = np.rint(at(record["time"], record["phase"], edges))
     done = at(record["time"], record["done"], edges) > vdd / 2
     for number in (1, 3, 4):
         if not np.any(phase == number):

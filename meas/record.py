@@ -72,6 +72,17 @@ def decisions(record, name, edges, period, vdd, guard=0.02):
     return np.where(level > 0.9, 1, np.where(level < 0.1, 0, -1))
 
 
+def sweep(record):
+    """The supply, the clock edges that start a decision (the last, unfinished one dropped), the
+    period, and the input (column vin) and the bench's phase (column phase) at each edge."""
+    vdd = supply(record)
+    edges, period = clock_edges(record, vdd)
+    edges = edges[:-1]
+    inputs = at(record["time"], record["vin"], edges)
+    phase = np.rint(at(record["time"], record["phase"], edges))
+    return vdd, edges, period, inputs, phase
+
+
 def supply(record):
     vdd = float(np.median(record["vdd"]))
     if not 0.5 < vdd < 2.0:

@@ -7,19 +7,15 @@ largest excursion from the final value, and what is left of it when the sweeps b
 
 import numpy as np
 
-from record import MeasureError, at, clock_edges, crossings, decisions, main, read, supply, threshold
+from record import MeasureError, at, crossings, decisions, main, read, sweep, threshold
 
 
 def measure(path):
     record = read(path, ["clk", "vin", "d2", "d0", "phase", "done", "vref", "taps", "cal", "vdd"])
-    vdd = supply(record)
+    vdd, edges, period, inputs, phase = sweep(record)
     vref = float(np.median(record["vref"]))
     if not 0.01 < vref < 1:
         raise MeasureError(f"the reference column reads {vref:g} V")
-    edges, period = clock_edges(record, vdd)
-    edges = edges[:-1]
-    inputs = at(record["time"], record["vin"], edges)
-    phase = np.rint(at(record["time"], record["phase"], edges))
     done = at(record["time"], record["done"], edges) > vdd / 2
     figures, errors = {}, []
     for number, name, output, target, previous in ((2, "upper", "d2", 2 * vref / 3, 0), (3, "lower", "d0", -2 * vref / 3, 1)):

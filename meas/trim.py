@@ -4,17 +4,13 @@ to an end, signed so that a trim that moves the wrong way reads negative."""
 
 import numpy as np
 
-from record import MeasureError, at, clock_edges, decisions, main, read, supply, threshold
+from record import MeasureError, decisions, main, read, sweep, threshold
 
 
 def measure(path):
     record = read(path, ["clk", "vin", "d", "phase", "vdd"])
-    vdd = supply(record)
-    edges, period = clock_edges(record, vdd)
-    edges = edges[:-1]
-    inputs = at(record["time"], record["vin"], edges)
+    vdd, edges, period, inputs, phase = sweep(record)
     decided = decisions(record, "d", edges, period, vdd)
-    phase = np.rint(at(record["time"], record["phase"], edges))
     found = {}
     for code, number in ((0, 1), (32, 2), (63, 3)):
         chosen = phase == number
