@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {binary units} 0 -250 0 0 0.3 0.3 {}
-T {unit 0.15u x 0.175u, about 0.15 fF between states; bit k is 2^k such fingers} 0 -220 0 0 0.2 0.2 {}
+T {unit 0.15u x 0.18u, about 0.15 fF between states; bit k is 2^k such fingers} 0 -220 0 0 0.2 0.2 {}
 T {L above minimum keeps the inverted state lower in P at ss_cold} 0 -195 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M5 l=0.18u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=B5}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=N}
 C {lab_pin.sym} 720 -70 0 0 {name=l23 lab=B0}
 C {lab_pin.sym} 720 -100 0 0 {name=l24 lab=VSS}
 T {half step} 820 -250 0 0 0.3 0.3 {}
-T {one unit, half a code step} 820 -220 0 0 0.2 0.2 {}
+T {one unit on P alone, half a code step, since each code bit moves P and Q the opposite way} 820 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -100 0 0 {name=MH l=0.18u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -130 0 0 {name=l25 lab=BH}
 C {lab_pin.sym} 840 -100 0 0 {name=l26 lab=N}
