@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, and a second reading of the 
 specification followed once the first circuits were under way. Each finding below gives the failing
 case, its severity, the fix (or the reason for none) and the test or run that shows it. Severity is
 *high* where a binding row would be missed, *medium* where a margin or a claim would be lost, and
-*low* where only a stretch row or the project's time is at stake. Figures name the run that made them.
+*low* where only a stretch row or the project's time is at stake. A figure from a run names it (all
+runs of 2026-12-25, on the schematic); the others are hand estimates made while reading the plan.
 
 Findings
 --------
@@ -118,14 +119,14 @@ Findings
    * - R17
      - The signal gates sit behind the 50-ohm line and the reference gates behind the mux alone, so
        kickback lowers the two pairs' common modes unequally, their gm differ, and the outer
-       thresholds move outward (over 9 mV at tt with a 100 mV reference).
+       thresholds move outward (over 9 mV at tt with a 100 mV reference, in thr on the first core).
      - high
      - An rppd resistor of 216 ohm in series with each reference pin inside caltg matches the
        source impedance that the two pairs see.
      - thr at every corner and reference
    * - R18
      - The plan's NAND SR latch puts one edge of D two gates behind X or Y, and the buffers that
-       R16 needs add two more (580 ps at ss_cold against 450 ps).
+       R16 needs add two more (580 ps at ss_cold against 450 ps in tcq).
      - high
      - The latch drives each output directly, D up through a PMOS on X and down through an NMOS on
        Y's inverter, with a keeper for the precharge half. This departs from the specification's
