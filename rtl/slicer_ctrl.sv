@@ -15,7 +15,7 @@ module slicer_ctrl #(parameter int N = 3, parameter int BITS = 6, parameter int 
   localparam int LAST = VOTES + 2;
   localparam int PHASE_BITS = $clog2(LAST + 1);
   localparam int COUNT_BITS = $clog2(VOTES);
-  localparam int SETTLE = 3;
+  localparam int SETTLE = 9;
 
   // reset release synchroniser
   logic [1:0] sync;

@@ -6,43 +6,43 @@ S {}
 E {}
 T {input pair} -40 -210 0 0 0.3 0.3 {}
 T {reference pair} 280 -210 0 0 0.3 0.3 {}
-T {W*L 6 um2 a device, four give 3.2 mV sigma} -40 -180 0 0 0.2 0.2 {}
+T {W*L 4.5 um2: half the first cut's width, so half its kickback and drain load; L 0.3 um halves the length mismatch} -40 -180 0 0 0.2 0.2 {}
 T {same as the input pair, so g = 1} 280 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.2u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=P}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M2 l=0.2u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M2 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -130 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 140 -100 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 180 -70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 180 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 0 {name=M8 l=0.2u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 0 {name=M8 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 300 -100 0 0 {name=l10 lab=RFN}
 C {lab_pin.sym} 340 -70 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 340 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M9 l=0.2u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M9 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l13 lab=Q}
 C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=RFP}
 C {lab_pin.sym} 500 -70 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 500 -100 0 0 {name=l16 lab=VSS}
 T {tail} -40 10 0 0 0.3 0.3 {}
-T {W and min L for speed: clock to D 434 ps at ss_cold in tcq} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W and min L for speed: 20 um was the knee of clock to D at ss_cold} -40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l20 lab=VSS}
 T {latch} -40 -510 0 0 0.3 0.3 {}
-T {W*L 2.5 um2: the latch refers to the input at 0.67, 2.3 mV sigma} -40 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.25u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W*L 2 um2: shorter than 0.2 um it regenerates no faster and its offset grows} -40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l21 lab=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l22 lab=Y}
 C {lab_pin.sym} 20 -270 0 0 {name=l23 lab=P}
 C {lab_pin.sym} 20 -300 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -300 0 0 {name=M4 l=0.25u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -300 0 0 {name=M4 l=0.2u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -330 0 0 {name=l25 lab=Y}
 C {lab_pin.sym} 140 -300 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 180 -270 0 0 {name=l27 lab=Q}
@@ -59,13 +59,13 @@ C {lab_pin.sym} 140 -420 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 180 -390 0 0 {name=l35 lab=Y}
 C {lab_pin.sym} 180 -420 0 0 {name=l36 lab=VDD}
 T {precharge} 320 -510 0 0 0.3 0.3 {}
-T {P and Q: 8 um, since at 3 um they stayed 125 mV short of VDD at ss_hot and kept 20 mV of the last decision} 320 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -420 0 0 {name=M10 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P and Q: 6 um, since at 3 um they stayed 125 mV short of VDD at ss_hot and kept 20 mV of the last decision} 320 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -420 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -450 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 340 -420 0 0 {name=l38 lab=CK}
 C {lab_pin.sym} 380 -390 0 0 {name=l39 lab=P}
 C {lab_pin.sym} 380 -420 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=M11 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -450 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 460 -420 0 0 {name=l42 lab=CK}
 C {lab_pin.sym} 500 -390 0 0 {name=l43 lab=Q}
