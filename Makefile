@@ -40,17 +40,17 @@ sim-%: netlists rtl
 
 # the main job: the whole slicer calibrating and decoding PAM4 at typical, and a plot of its decisions
 sim: sim-pam4
-	$(PYTHON) meas/plot_pam4.py build/sim/pam4/record.txt docs/pam4_decisions.png
+	$(PYTHON) meas/plot_pam4.py build/sim/pam4/record.txt doc/pam4_decisions.png
 
 pytest: netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
 	rm -rf build
@@ -61,3 +61,88 @@ rtl-check: build/rtl/rtl_bench.vvp
 	vvp -n $< >build/rtl/rtl_bench.log; status=$$?; cat build/rtl/rtl_bench.log; \
 	  test $$status -eq 0 && grep -q '^failures = [0-9]' build/rtl/rtl_bench.log \
 	  && grep -q '^unknown_outputs = [0-9]' build/rtl/rtl_bench.log
+
+# the drawn core: KLayout places the kit's PCells, so it runs with the kit's technology folder
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+doc/core_layout.png: build/layout/core.gds
+	cp build/layout/core_layout.png $@
+
+# the project's own measurement of LU.b and the wide-metal spacing on the drawn core: every count
+# printed, and a count that is not 0, or a script that cannot run or prints no count, stops make
+.PHONY: rules
+rules: build/layout/core.gds
+	@for script in latchup wide_metal; do \
+	  out=$$($(PYTHON) layout/rules/$$script.py $<) || { echo "layout/rules/$$script.py could not run"; exit 1; }; \
+	  echo "$$out"; \
+	  echo "$$out" | grep -q '_violations = ' || { echo "layout/rules/$$script.py printed no count"; exit 1; }; \
+	  if echo "$$out" | grep '_violations = ' | grep -qv '_violations = 0$$'; then \
+	    echo "layout/rules/$$script.py: a count is not 0"; exit 1; fi; \
+	done
+
+# harnesses with a bench search include benches/search.sv; the trim harness holds no logic
+SEARCHING := cal thr residuals
+$(SEARCHING:%=build/rtl/%_harness.vvp): build/rtl/%.vvp: benches/%.sv benches/search.sv rtl/slicer_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -grelative-include -o $@ rtl/slicer_ctrl.sv $<
+
+build/rtl/trim_harness.vvp: benches/trim_harness.sv benches/search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -grelative-include -o $@ $<
+
+# recorded runs, outside CI: JOBS simulations at a time through benches/recorded.sh, each run's
+# command and figures (failures too) gathered in doc/runs/NAME.txt. SETTINGS adds arguments of
+# benches/run_deck.sh to every run, for example SETTINGS="'init=set xtrtol=7'".
+SLOW_COLD := process=ss vdd=1.08 temp=-20 res=wcs cap=wcs hbt=wcs
+FAST_HOT := process=ff vdd=1.32 temp=100 res=bcs cap=bcs hbt=bcs
+SEEDS := 1 2 3 4 5 6 7 8 9 10
+SETTINGS ?=
+JOBS ?= 3
+
+.PHONY: crossings thr-seeds drift slicer-residuals
+
+# each block's shortest bench at the crossings that the ranges allow: slow and cold with typical
+# passives, fast at low supply and hot, and passives against the transistors
+crossings: netlists rtl
+	@mkdir -p doc/runs
+	for crossing in "slow_cold_typical process=ss vdd=1.08 temp=-20" \
+	  "fast_low_hot process=ff vdd=1.08 temp=100" \
+	  "fast_hot_passives_wcs process=ff vdd=1.32 temp=100 res=wcs cap=wcs hbt=wcs" \
+	  "slow_cold_passives_bcs process=ss vdd=1.08 temp=-20 res=bcs cap=bcs hbt=bcs"; do \
+	  set -- $$crossing; name=$$1; shift; \
+	  for bench in tcq trim noise "thr vref=0.1"; do echo "crossing_$${name}_$${bench%% *} $$bench $$* $(SETTINGS)"; done; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make crossings, $$(date -u +%F)"; cat build/runs/crossing_*/result.txt; } >doc/runs/crossings.txt
+	cat doc/runs/crossings.txt
+
+# thr at a 200 mV reference over the ten seeds at ss_cold and ff_hot
+thr-seeds: netlists rtl
+	@mkdir -p doc/runs
+	for seed in $(SEEDS); do \
+	  echo "thr_seed_ss_cold_$$seed thr vref=0.2 $(SLOW_COLD) seed=$$seed $(SETTINGS)"; \
+	  echo "thr_seed_ff_hot_$$seed thr vref=0.2 $(FAST_HOT) seed=$$seed $(SETTINGS)"; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make thr-seeds, $$(date -u +%F)"; cat build/runs/thr_seed_*/result.txt; } >doc/runs/thr_seeds.txt
+	cat doc/runs/thr_seeds.txt
+
+# calibrated at one temperature end, measured at the other, over the ten seeds
+drift: netlists rtl
+	@mkdir -p doc/runs
+	for seed in $(SEEDS); do echo "$$seed $(SETTINGS)"; done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/drift.sh >/dev/null
+	{ echo "make drift, $$(date -u +%F)"; for seed in $(SEEDS); do cat build/runs/drift_$$seed.txt; done; } >doc/runs/drift.txt
+	cat doc/runs/drift.txt
+
+# every slice's residual in the whole slicer, reference at 0 V, over the ten seeds at tt and ss_cold
+slicer-residuals: netlists rtl
+	@mkdir -p doc/runs
+	for seed in $(SEEDS); do \
+	  echo "residuals_tt_$$seed residuals seed=$$seed $(SETTINGS)"; \
+	  echo "residuals_ss_cold_$$seed residuals $(SLOW_COLD) seed=$$seed $(SETTINGS)"; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make slicer-residuals, $$(date -u +%F)"; cat build/runs/residuals_*/result.txt; } >doc/runs/slicer_residuals.txt
+	cat doc/runs/slicer_residuals.txt

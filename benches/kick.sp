@@ -27,15 +27,24 @@ rlow 0 low 1k
 xs vdd 0 clk inp inn refp refn low trim low trim trim trim trim trim low trim trim trim trim trim
 + low trim trim trim trim trim d2 d1 d0 slicer
 
-* the logic's flip-flop D pins and 5 fF of wire each, on a supply of their own
+* each D: a kit flip-flop's D pin and 16 fF of route. The logic sits across from the middle of the
+* three slices, so the farthest D runs about 100 um of Metal2 (0.155 fF/um); slicer loads each DB alike.
 vddl vddl 0 {vdd}
 xload2 q2 qn2 0 d2 vddl vddl 0 sg13g2_dfrbp_1
 xload1 q1 qn1 0 d1 vddl vddl 0 sg13g2_dfrbp_1
 xload0 q0 qn0 0 d0 vddl vddl 0 sg13g2_dfrbp_1
-cwire2 d2 0 5f
-cwire1 d1 0 5f
-cwire0 d0 0 5f
+croute2 d2 0 16f
+croute1 d1 0 16f
+croute0 d0 0 16f
 
+* the comparators' gates and caltg's filter nodes start on the common mode, which the operating
+* point needs at some seeds and corners
+.ic v(xs.xs2.gp)={vcm} v(xs.xs2.xmux.mux_gp)={vcm} v(xs.xs2.gn)={vcm} v(xs.xs2.xmux.mux_gn)={vcm}
++ v(xs.xs2.grp)={vcm} v(xs.xs2.xmux.mux_grp)={vcm} v(xs.xs2.grn)={vcm} v(xs.xs2.xmux.mux_grn)={vcm}
++ v(xs.xs1.gp)={vcm} v(xs.xs1.xmux.mux_gp)={vcm} v(xs.xs1.gn)={vcm} v(xs.xs1.xmux.mux_gn)={vcm}
++ v(xs.xs1.grp)={vcm} v(xs.xs1.xmux.mux_grp)={vcm} v(xs.xs1.grn)={vcm} v(xs.xs1.xmux.mux_grn)={vcm}
++ v(xs.xs0.gp)={vcm} v(xs.xs0.xmux.mux_gp)={vcm} v(xs.xs0.gn)={vcm} v(xs.xs0.xmux.mux_gn)={vcm}
++ v(xs.xs0.grp)={vcm} v(xs.xs0.xmux.mux_grp)={vcm} v(xs.xs0.grn)={vcm} v(xs.xs0.xmux.mux_grn)={vcm}
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
 * the differential input as a node of its own, for .meas; it draws no current from the pins
 bdiff dif 0 v=v(inp)-v(inn)

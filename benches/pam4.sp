@@ -39,17 +39,26 @@ adac [cal_d h_d c2_5d c2_4d c2_3d c2_2d c2_1d c2_0d c1_5d c1_4d c1_3d c1_2d c1_1
 xs vdd 0 clk inp inn refp refn cal h c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 d2 d1 d0 slicer
 
-* the logic's flip-flop D pins and 5 fF of wire each, on a supply of their own
+* each D: a kit flip-flop's D pin and 16 fF of route. The logic sits across from the middle of the
+* three slices, so the farthest D runs about 100 um of Metal2 (0.155 fF/um); slicer loads each DB alike.
 vddl vddl 0 {vdd}
 xload2 q2 qn2 0 d2 vddl vddl 0 sg13g2_dfrbp_1
 xload1 q1 qn1 0 d1 vddl vddl 0 sg13g2_dfrbp_1
 xload0 q0 qn0 0 d0 vddl vddl 0 sg13g2_dfrbp_1
-cwire2 d2 0 5f
-cwire1 d1 0 5f
-cwire0 d0 0 5f
+croute2 d2 0 16f
+croute1 d1 0 16f
+croute0 d0 0 16f
 
+* the comparators' gates and caltg's filter nodes start on the common mode, which the operating
+* point needs at some seeds and corners
+.ic v(xs.xs2.gp)={vcm} v(xs.xs2.xmux.mux_gp)={vcm} v(xs.xs2.gn)={vcm} v(xs.xs2.xmux.mux_gn)={vcm}
++ v(xs.xs2.grp)={vcm} v(xs.xs2.xmux.mux_grp)={vcm} v(xs.xs2.grn)={vcm} v(xs.xs2.xmux.mux_grn)={vcm}
++ v(xs.xs1.gp)={vcm} v(xs.xs1.xmux.mux_gp)={vcm} v(xs.xs1.gn)={vcm} v(xs.xs1.xmux.mux_gn)={vcm}
++ v(xs.xs1.grp)={vcm} v(xs.xs1.xmux.mux_grp)={vcm} v(xs.xs1.grn)={vcm} v(xs.xs1.xmux.mux_grn)={vcm}
++ v(xs.xs0.gp)={vcm} v(xs.xs0.xmux.mux_gp)={vcm} v(xs.xs0.gn)={vcm} v(xs.xs0.xmux.mux_gn)={vcm}
++ v(xs.xs0.grp)={vcm} v(xs.xs0.xmux.mux_grp)={vcm} v(xs.xs0.grn)={vcm} v(xs.xs0.xmux.mux_grn)={vcm}
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
-.tran {per/4} {tedge+170*per}
+.tran {per/4} {tedge+151*per}
 .control
 set wr_singlescale
 set wr_vecnames

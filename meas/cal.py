@@ -1,40 +1,62 @@
-"""Offset before and after calibration, one slice. Phase 1: the slice held at code 32 (H = 0) with its
-gates on the pins, input swept up (untrimmed offset). Phase 2: calibration. Phases 3 and 4: the input
-swept up and then down with the trim that the logic found. The decisions of both residual sweeps that
-followed a 0 give the threshold after a 0, those that followed a 1 the threshold after a 1. The residual
-is the larger magnitude; a threshold with no crossing in the sweeps reads as the window's half-width,
-which is then a lower bound."""
+"""Offset of one slice before and after calibration, each found by a bench search whose trials follow
+a decision of the history named. Phase 1: the slice held at code 32 (H = 0) with its gates on the pins,
+after a 0 (untrimmed). Phases 2 and 3: the residual in use with the code and H that the logic found (or
+that the bench held), after a 0 and after a 1, read on the line (column vin). Phases 4 and 5: the same
+code with CAL forced high, so that the gates sit on the common mode, after a 0 and after a 1, read on
+the source ahead of VCMP (column vcal). The residual is the larger magnitude of phases 2 and 3; the
+common-mode shift is the offset on the common mode less the offset in use, the larger of the two
+histories. A search that ends at the edge of its window reads as that edge."""
 
 import numpy as np
 
-from record import MeasureError, at, decisions, main, read, sweep, threshold
+from record import MeasureError, at, decisions, main, read, search, sweep
+
+BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
+WIDE, NARROW = 10, 7
 
 
 def measure(path):
-    record = read(path, ["clk", "vin", "d", "phase", "done", "vdd"])
+    record = read(path, ["clk", "vin", "source", "vcal", "d", "phase", "done", "h", *BITS, "vdd"])
     vdd, edges, period, inputs, phase = sweep(record)
+    sources = at(record["time"], record["source"], edges)
+    common = at(record["time"], record["vcal"], edges)
     decided = decisions(record, "d", edges, period, vdd)
     done = at(record["time"], record["done"], edges) > vdd / 2
-    for number in (1, 3, 4):
-        if not np.any(phase == number):
-            raise MeasureError(f"no edge in phase {number}")
-    if not np.all(done[(phase == 3) | (phase == 4)]):
-        raise MeasureError("calibration was not done when the residual sweeps began")
-    untrimmed = threshold(inputs[phase == 1], decided[phase == 1], previous=0)
+
+    def offset(number, history, column, name):
+        chosen = phase == number
+        value, edge = search(column, decided, chosen, history, WIDE if number == 1 else NARROW,
+                             sources if column is inputs else column)
+        if edge:
+            print(f"note: the {name} search ended at its window's edge, {value * 1e3:.3g} mV")
+        return value, chosen
+
+    untrimmed, _ = offset(1, 0, inputs, "untrimmed")
     figures = {"untrimmed_mv": untrimmed * 1e3}
-    residuals = []
-    chosen = (phase == 3) | (phase == 4)
-    for previous, name in ((0, "after0"), (1, "after1")):
-        try:
-            value = threshold(inputs[chosen], decided[chosen], previous)
-        except MeasureError as error:
-            if "no crossing" not in str(error):
-                raise
-            value = np.max(np.abs(inputs[chosen]))
-            print(f"note: no crossing {name.replace('after', 'after a ')}; the residual is at least {value * 1e3:.3g} mV")
-        figures[f"residual_{name}_mv"] = value * 1e3
-        residuals.append(abs(value))
-    figures["residual_mv"] = max(residuals) * 1e3
+    used = {}
+    for number, history in ((2, 0), (3, 1)):
+        used[history], chosen = offset(number, history, inputs, f"residual after a {history}")
+        if not np.all(done[chosen]):
+            raise MeasureError("calibration was not done when the residual search began")
+        figures[f"residual_after{history}_mv"] = used[history] * 1e3
+    figures["residual_mv"] = max(abs(value) for value in used.values()) * 1e3
+
+    bits = np.array([at(record["time"], record[name], edges[chosen]) > vdd / 2 for name in BITS])
+    h = at(record["time"], record["h"], edges[chosen]) > vdd / 2
+    if np.any(bits != bits[:, :1]) or np.any(h != h[0]):
+        raise MeasureError("the code moved during the residual search")
+    figures["code"] = int(sum(bit << (5 - index) for index, bit in enumerate(bits[:, 0])))
+    figures["h"] = int(h[0])
+
+    shifts = []
+    for number, history in ((4, 0), (5, 1)):
+        value, chosen = offset(number, history, common, f"common-mode after a {history}")
+        codes = np.array([at(record["time"], record[name], edges[chosen]) > vdd / 2 for name in BITS])
+        if np.any(codes != bits[:, :1]):
+            raise MeasureError("the code on the common-mode search is not the code in use")
+        figures[f"common_after{history}_mv"] = value * 1e3
+        shifts.append(value - used[history])
+    figures["cm_shift_mv"] = max(shifts, key=abs) * 1e3
     return figures
 
 

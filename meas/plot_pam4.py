@@ -7,8 +7,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
-
 from pam4 import CHECKED
 from record import at, clock_edges, crossings, decisions, read, supply
 

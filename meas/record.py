@@ -72,13 +72,13 @@ def decisions(record, name, edges, period, vdd, guard=0.02):
     return np.where(level > 0.9, 1, np.where(level < 0.1, 0, -1))
 
 
-def sweep(record):
+def sweep(record, column="vin"):
     """The supply, the clock edges that start a decision (the last, unfinished one dropped), the
-    period, and the input (column vin) and the bench's phase (column phase) at each edge."""
+    period, and the input (the column named) and the bench's phase (column phase) at each edge."""
     vdd = supply(record)
     edges, period = clock_edges(record, vdd)
     edges = edges[:-1]
-    inputs = at(record["time"], record["vin"], edges)
+    inputs = at(record["time"], record[column], edges)
     phase = np.rint(at(record["time"], record["phase"], edges))
     return vdd, edges, period, inputs, phase
 
@@ -90,29 +90,34 @@ def supply(record):
     return vdd
 
 
-def threshold(inputs, decided, previous=None):
-    """The input at which the decisions turn from 0 to 1: midway between the highest input decided 0
-    and the lowest decided 1. With previous (0 or 1), only the decisions that followed such a decision
-    count, which separates the thresholds after a 0 and after a 1 even where the output chatters.
-    A comparator fed its own threshold may be left undecided at the sampling instant. Such a decision
-    is dropped where its input lies between the highest 0 and the lowest 1, since it marks the
-    crossing, and the decision after it counts as following the last decided one. Anywhere else an
-    undecided comparator raises, as does a sweep with no crossing."""
-    undecided = inputs[decided < 0]
-    if previous is not None:
-        held = decided.copy()
-        for index in range(1, len(held)):
-            if held[index] < 0:
-                held[index] = held[index - 1]
-        chosen = np.concatenate([[False], held[:-1] == previous])
-        inputs, decided = inputs[chosen], decided[chosen]
-    zeros, ones = inputs[decided == 0], inputs[decided == 1]
-    if not len(zeros) or not len(ones):
-        raise MeasureError("no crossing inside the sweep")
+def search(inputs, decided, chosen, history, count, sources=None):
+    """The threshold from the trials of one bench search (the edges chosen), each of which must follow a
+    decision equal to history (0 or 1), count of them: midway between the highest input decided 0 and the lowest
+    decided 1, and whether the search ended at an edge of its window. A search that met no 1 ends on the
+    top of its window and reads as its highest trial; one that met no 0 reads as its lowest, so a
+    threshold outside the window reads as that edge. With sources (the bench dac's own level at each
+    edge) the edge is the dac's, since the line may fall short of it at the pins. An undecided trial is
+    dropped where its input lies between the highest 0 and the lowest 1, since it marks the crossing;
+    anywhere else it raises."""
+    index = np.nonzero(chosen)[0]
+    if len(index) != count:
+        raise MeasureError(f"{len(index)} trials in a search of {count}")
+    if index[0] == 0:
+        raise MeasureError("a trial at the first edge, with no decision before it")
+    before = decided[index - 1]
+    if np.any(before != history):
+        raise MeasureError(f"{np.sum(before != history)} of {len(index)} trials did not follow a {history}")
+    values, results = inputs[index], decided[index]
+    zeros, ones, undecided = values[results == 0], values[results == 1], values[results < 0]
+    if not len(ones) or not len(zeros):
+        if len(undecided):
+            raise MeasureError("an undecided comparator in a search that ended at its window's edge")
+        levels = values if sources is None else sources[index]
+        return (levels.max() if not len(ones) else levels.min()), True
     low, high = sorted((zeros.max(), ones.min()))
     if np.any((undecided < low) | (undecided > high)):
         raise MeasureError("an undecided comparator away from the crossing")
-    return (zeros.max() + ones.min()) / 2
+    return (zeros.max() + ones.min()) / 2, False
 
 
 def record_path(argv):

@@ -3,8 +3,6 @@ cycle, both at half the supply. The bench alternates the input, so D toggles eve
 is the worse edge; a cycle in which D does not cross, or an edge of D that never comes, makes the
 figure a whole period, a lower bound that fails any limit below it."""
 
-import numpy as np
-
 from record import MeasureError, clock_edges, crossings, main, read, supply
 
 SETTLE = 3

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import pytest
 import cal
 import pam4
 import record
+import residuals
 import tcq
 import thr
 import trim
@@ -54,37 +54,76 @@ def test_clock_to_d_reads_a_stuck_output_as_a_whole_period(tmp_path):
     assert found["delay_ps"] == pytest.approx(1000, rel=0.01)
 
 
-@pytest.mark.parametrize("name, after0, after1, untrimmed", [
-    ("cal_after0_worse.txt", 0.73, -0.41, -6.3),
-    ("cal_after1_worse.txt", -0.41, 0.73, 4.2),
+@pytest.mark.parametrize("name, after0, after1, untrimmed, shift, code", [
+    ("cal_after0_worse.txt", 0.73, -0.41, -6.3, 0.5, 35),
+    ("cal_after1_worse.txt", -0.41, 0.73, 4.2, 0.3, 28),
 ])
-def test_residual_keeps_sign_and_size_and_takes_the_worse_history(name, after0, after1, untrimmed):
+def test_residual_keeps_sign_and_size_and_takes_the_worse_history(name, after0, after1, untrimmed, shift, code):
     found = figures(cal, name)
     assert found["residual_after0_mv"] == pytest.approx(after0, abs=0.06)
     assert found["residual_after1_mv"] == pytest.approx(after1, abs=0.06)
     assert found["residual_mv"] == pytest.approx(0.73, abs=0.06)
-    assert found["untrimmed_mv"] == pytest.approx(untrimmed, abs=0.51)
+    assert found["untrimmed_mv"] == pytest.approx(untrimmed, abs=0.06)
+    assert found["cm_shift_mv"] == pytest.approx(shift, abs=0.1)
+    assert found["code"] == code and found["h"] == 1
 
 
-def test_residual_outside_the_window_fails_the_limit():
+def test_residual_outside_the_window_reads_as_its_edge_and_fails_the_limit():
     found = figures(cal, "cal_out_of_window.txt")
-    assert found["residual_mv"] >= 2.2
+    assert found["residual_after0_mv"] == pytest.approx(5.04, abs=0.01)
+    assert found["residual_mv"] > 2.0
 
 
-@pytest.mark.parametrize("name", ["thr_upper_worse.txt", "thr_lower_worse.txt"])
-def test_outer_threshold_error_takes_the_worse_side_in_either_order(name):
+def test_offset_beyond_the_conditioning_level_fails():
+    with pytest.raises(record.MeasureError, match="did not follow a 0"):
+        figures(cal, "cal_beyond_conditioning.txt")
+
+
+@pytest.mark.parametrize("name, errors, worst", [
+    ("thr_upper_worse.txt", (0.4, 1.3, -0.6, 0.2), 1.3),
+    ("thr_lower_worse.txt", (0.6, -0.2, -1.3, 0.3), 1.3),
+])
+def test_outer_threshold_error_takes_the_worst_search_in_either_order(name, errors, worst):
     found = figures(thr, name)
-    assert found["err_mv"] == pytest.approx(1.3, abs=0.16)
-    assert {round(found["upper_err_mv"]), round(found["lower_err_mv"])} in ({1, 0}, {0, -1})
+    names = ("upper_after0_err_mv", "upper_after1_err_mv", "lower_after0_err_mv", "lower_after1_err_mv")
+    for key, error in zip(names, errors):
+        assert found[key] == pytest.approx(error, abs=0.06), key
+    assert found["err_mv"] == pytest.approx(worst, abs=0.06)
     assert found["tap_dip_mv"] == pytest.approx(4.0, abs=0.01)
-    assert found["tap_left_mv"] == pytest.approx(0.5, abs=0.01)
+    assert found["tap_left_mv"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_outer_threshold_outside_the_window_reads_as_its_edge_and_fails_the_limit():
+    found = figures(thr, "thr_out_of_window.txt")
+    assert found["upper_after0_err_mv"] == pytest.approx(5.0, abs=0.01)
+    assert found["err_mv"] > 3.0
 
 
 def test_trim_reach_and_step():
     found = figures(trim, "trim_offsets.txt")
-    assert found["half_range_mv"] == pytest.approx(29.9, abs=0.4)
-    assert found["step_mv"] == pytest.approx((30.3 + 31.1) / 63, rel=0.02)
-    assert found["offset_code0_mv"] < 0 < found["offset_code63_mv"]
+    assert found["offset_code0_mv"] == pytest.approx(-31.1, abs=0.05)
+    assert found["offset_code32_mv"] == pytest.approx(0.4, abs=0.05)
+    assert found["offset_code63_mv"] == pytest.approx(30.3, abs=0.05)
+    assert found["half_range_mv"] == pytest.approx(29.9, abs=0.1)
+    assert found["step_mv"] == pytest.approx(29.9 / 31.5, abs=0.004)
+
+
+def test_trim_beyond_the_window_reads_as_its_edge():
+    found = figures(trim, "trim_beyond_window.txt")
+    assert found["offset_code63_mv"] == pytest.approx(81.84, abs=0.01)
+    assert found["half_range_mv"] == pytest.approx(31.5, abs=0.1)
+
+
+@pytest.mark.parametrize("name, offsets", [
+    ("residuals_d1_worse.txt", {"d2": (0.3, -0.5), "d1": (-1.7, 0.2), "d0": (0.9, 1.1)}),
+    ("residuals_d0_worse.txt", {"d2": (1.1, 0.9), "d1": (0.2, -0.5), "d0": (0.3, -1.7)}),
+])
+def test_slicer_residuals_keep_each_comparator_and_take_the_worst(name, offsets):
+    found = figures(residuals, name)
+    for output, pair in offsets.items():
+        for history, value in enumerate(pair):
+            assert found[f"{output}_after{history}_mv"] == pytest.approx(value, abs=0.05), (output, history)
+    assert found["residual_mv"] == pytest.approx(1.7, abs=0.05)
 
 
 @pytest.mark.parametrize("name, errors", [("pam4_clean.txt", 0), ("pam4_two_wrong.txt", 2)])
@@ -99,14 +138,15 @@ def run_script(script, path):
     return subprocess.run([sys.executable, str(ROOT / "meas" / script), str(path)], capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("script", ["tcq.py", "trim.py", "cal.py", "thr.py", "pam4.py"])
+@pytest.mark.parametrize("script", ["tcq.py", "trim.py", "cal.py", "thr.py", "pam4.py", "residuals.py"])
 def test_missing_record_fails(script, tmp_path):
     done = run_script(script, tmp_path / "absent.txt")
     assert done.returncode != 0 and "error:" in done.stderr and " = " not in done.stdout
 
 
 @pytest.mark.parametrize("script, name", [("tcq.py", "tcq_rise_slower.txt"), ("cal.py", "cal_after0_worse.txt"),
-                                          ("pam4.py", "pam4_clean.txt")])
+                                          ("pam4.py", "pam4_clean.txt"), ("thr.py", "thr_upper_worse.txt"),
+                                          ("trim.py", "trim_offsets.txt")])
 def test_garbled_record_fails(script, name, tmp_path):
     lines = (CASES / name).read_text().split("\n")
     lines[40] = lines[40][:15] + " x?" + lines[40][18:]
@@ -125,35 +165,64 @@ def test_missing_column_fails(tmp_path):
         thr.measure(damaged)
 
 
-def test_threshold_drops_an_undecided_decision_at_the_crossing_only():
-    inputs = np.array([-0.6, -0.3, 0.0, 0.3, 0.6, 0.9]) * 1e-3
-    decided = np.array([0, 0, -1, 1, 1, 1])
-    assert record.threshold(inputs, decided) == pytest.approx(0.0)
-    decided = np.array([0, 0, 0, -1, 1, 1])
-    assert record.threshold(inputs, decided) == pytest.approx(0.3e-3)
-    decided = np.array([1, 1, -1, 0, 0, 0])[::-1]
-    assert record.threshold(inputs, decided, previous=0) == pytest.approx(0.3e-3)
-    decided = np.array([0, 0, 0, 1, 1, -1])
+def test_search_reads_the_bracket_and_the_window_edges():
+    inputs = np.array([-9, 0.0, -9, 0.4, -9, 0.2, -9, 0.3, -9, 0.25]) * 1e-3
+    chosen = np.arange(10) % 2 == 1
+    decided = np.array([0, 0, 0, 1, 0, 0, 0, 1, 0, 1])
+    assert record.search(inputs, decided, chosen, 0, 5) == (pytest.approx(0.225e-3), False)
+    ones = np.where(chosen, 1, 0)
+    assert record.search(inputs, ones, chosen, 0, 5) == (pytest.approx(0.0), True)
+    zeros = np.zeros(10, dtype=int)
+    assert record.search(inputs, zeros, chosen, 0, 5) == (pytest.approx(0.4e-3), True)
+
+
+def test_search_drops_an_undecided_trial_at_the_crossing_only():
+    inputs = np.array([-9, 0.0, -9, 0.4, -9, 0.2, -9, 0.3, -9, 0.25]) * 1e-3
+    chosen = np.arange(10) % 2 == 1
+    decided = np.array([0, 0, 0, 1, 0, 0, 0, 1, 0, -1])
+    assert record.search(inputs, decided, chosen, 0, 5)[0] == pytest.approx(0.25e-3)
+    decided = np.array([0, 0, 0, -1, 0, 0, 0, 1, 0, 1])
     with pytest.raises(record.MeasureError, match="undecided"):
-        record.threshold(inputs, decided)
+        record.search(inputs, decided, chosen, 0, 5)
+
+
+def test_search_fails_a_trial_with_the_wrong_history_or_a_cut_search():
+    inputs = np.array([-9, 0.0, 9, 0.4, -9, 0.2]) * 1e-3
+    chosen = np.arange(6) % 2 == 1
+    decided = np.array([0, 1, 1, 1, 0, 0])
+    with pytest.raises(record.MeasureError, match="1 of 3 trials did not follow a 0"):
+        record.search(inputs, decided, chosen, 0, 3)
+    decided = np.array([0, 1, 0, 1, 0, 0])
+    with pytest.raises(record.MeasureError, match="3 trials in a search of 4"):
+        record.search(inputs, decided, chosen, 0, 4)
+    with pytest.raises(record.MeasureError, match="0 trials in a search of 3"):
+        record.search(inputs, decided, np.zeros(6, dtype=bool), 0, 3)
 
 
 def run_offset_deck(offset, folder):
+    deck = (ROOT / "benches" / "cal.sp").read_text()
+    deck = deck.replace("xs vdd 0 clk inp inn", "voffset inp pin {offset}\nxs vdd 0 clk pin inn")
+    deck = deck.replace("../spice/", f"{ROOT}/spice/")
+    assert "voffset" in deck
     folder.mkdir()
-    deck = folder / "offset.sp"
-    deck.write_text((CASES / "offset.sp").read_text().replace("offset=3m", f"offset={offset * 1e3:g}m")
-                    .replace("../../spice/", f"{ROOT}/spice/"))
-    done = subprocess.run([str(ROOT / "benches" / "run_tt.sh"), str(deck), str(folder / "run")], cwd=ROOT,
-                          capture_output=True, text=True)
+    (folder / "offset.sp").write_text(deck)
+    done = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), str(folder / "offset.sp"), str(folder / "run"),
+                           "hold=1", "held=31", f"offset={offset}"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return cal.measure(folder / "run" / "record.txt")
 
 
-# the nominal slice has a small offset of its own at this code, so the pair of runs is judged:
-# each must keep its sign, and half their difference must give back the source's 3 mV
+# the cal bench with the code held at the balance point (31, H = 1) and a source of known sign and
+# size in series with INP, so the slice sees the line less the offset. The nominal slice has a small
+# offset of its own, so the pair of runs is judged: each must keep its sign, and half their difference
+# must give back the source's 3 mV. On the common mode the source is cut off, so the shift is its
+# negative.
 def test_transistor_slice_shows_a_bench_offset_with_its_sign(tmp_path):
     plus = run_offset_deck(3e-3, tmp_path / "plus")
     minus = run_offset_deck(-3e-3, tmp_path / "minus")
     for name in ("untrimmed_mv", "residual_after0_mv", "residual_after1_mv"):
         assert plus[name] > 1.0 and minus[name] < -1.0, name
         assert (plus[name] - minus[name]) / 2 == pytest.approx(3.0, abs=0.3), name
+    assert plus["cm_shift_mv"] < -1.0 < 1.0 < minus["cm_shift_mv"]
+    assert (minus["cm_shift_mv"] - plus["cm_shift_mv"]) / 2 == pytest.approx(3.0, abs=0.3)
+    assert plus["code"] == minus["code"] == 31

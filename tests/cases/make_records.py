@@ -58,13 +58,47 @@ def write(name, columns, stop, note):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
-def comparator(inputs, thresholds):
-    """Decisions with a threshold that depends on the previous decision: thresholds = (after 0, after 1)."""
-    decided, previous = [], 0
-    for value in inputs:
-        previous = int(value > thresholds[previous])
-        decided.append(previous)
-    return decided
+class Search:
+    """The harness's successive approximation: trial codes 1 to 2^bits - 1 about a centre, by lsb."""
+
+    def __init__(self, bits, centre, lsb):
+        self.bits, self.centre, self.lsb = bits, centre, lsb
+        self.kept, self.probe = 0, 1 << (bits - 1)
+
+    def value(self):
+        return self.centre + ((self.kept | self.probe) - (1 << (self.bits - 1))) * self.lsb
+
+    def take(self, decision):
+        if not decision:
+            self.kept |= self.probe
+        self.probe >>= 1
+
+
+def run(schedule, comparators, lag=0.0):
+    """Plays the symbols (a level, or (search, phase)) through comparators whose threshold depends on
+    the previous decision, {output: (after 0, after 1)} or a function of the edge giving that pair.
+    The pins fall short of each new level by lag times the step from the last one. Returns the dac's
+    level, the pins' level and the phase at each edge, and each output's decisions, taken on the pins;
+    each search takes the decision of the output it names."""
+    levels, pins, phases, decided = [], [], [], {name: [] for name in comparators}
+    previous = {name: 0 for name in comparators}
+    for k, symbol in enumerate(schedule):
+        if isinstance(symbol, tuple):
+            search, phase, output = symbol
+            level = search.value()
+        else:
+            level, phase, output = symbol, 0, None
+        pin = level - lag * (level - levels[-1]) if levels else level
+        for name, thresholds in comparators.items():
+            pair = thresholds(k) if callable(thresholds) else thresholds
+            previous[name] = int(pin > pair[previous[name]])
+            decided[name].append(previous[name])
+        if output:
+            search.take(previous[output])
+        levels.append(level)
+        pins.append(pin)
+        phases.append(phase)
+    return levels, pins, phases, decided
 
 
 def tcq(name, rise, fall):
@@ -75,52 +109,112 @@ def tcq(name, rise, fall):
     write(name, columns, edge(count), f"clock to D: rising D {rise * 1e12:g} ps, falling D {fall * 1e12:g} ps")
 
 
-def cal(name, untrimmed, after0, after1):
-    levels = [-24e-3] * 2 + [-24e-3 + 1e-3 * j for j in range(49)]
-    phases = [0] * 2 + [1] * 49
-    levels += [-2.2e-3] * 79
-    phases += [2] * 79
-    levels += [-2.2e-3 + 1e-4 * j for j in range(45)] + [2.2e-3 - 1e-4 * j for j in range(1, 45)]
-    phases += [3] * 45 + [4] * 44
-    count = len(levels)
-    decided = comparator(levels[:51], (untrimmed, untrimmed)) + [0] * 79 + comparator(levels[130:], (after0, after1))
-    done = [(0, 0), (edge(125) + 0.25e-9, 0), (edge(125) + 0.27e-9, VDD)]
-    columns = {"clk": clock(count), "vin": steps(levels, during_precharge), "d": output(decided, [0.25e-9] * count),
-               "phase": steps(phases, during_precharge), "done": done, "vdd": [(0, VDD), (1, VDD)]}
-    write(name, columns, edge(count), f"calibration: untrimmed {untrimmed * 1e3:g} mV, after a 0 {after0 * 1e3:g} mV, "
-          f"after a 1 {after1 * 1e3:g} mV")
+def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
+    """One slice: untrimmed offset (after a 0), then the residual in use and the offset on the common
+    mode, each (after 0, after 1); the bench's schedule, 10 and 7 bits by 0.08 mV, conditioning +-60 mV."""
+    lsb, far = 0.08e-3, 60e-3
+    opened = Search(10, 0, lsb)
+    schedule = [-far] * 2 + [symbol for _ in range(10) for symbol in (-far, (opened, 1, "d"))]
+    release = len(schedule)
+    schedule += [0.0] * 72
+    ready = len(schedule)
+    use0, use1 = Search(7, 0, lsb), Search(7, 0, lsb)
+    schedule += [symbol for _ in range(7) for symbol in (-far, (use0, 2, "d"), far, (use1, 3, "d"))]
+    forced = len(schedule)
+    common0, common1 = Search(7, 0, lsb), Search(7, 0, lsb)
+    schedule += [-far] + [symbol for _ in range(7) for symbol in (-far, (common0, 4, "d"), far, (common1, 5, "d"))]
+    schedule += [0.0] * 2
+    count = len(schedule)
+
+    def thresholds(k):
+        return (untrimmed, untrimmed) if k < release else common if k >= forced else use
+
+    levels, pins, phases, decided = run(schedule, {"d": thresholds}, lag)
+    line = [0.0 if k >= forced else level for k, level in enumerate(levels)]
+    line_pins = [0.0 if k >= forced else level for k, level in enumerate(pins)]
+    source = [level if k >= forced else 0.0 for k, level in enumerate(levels)]
+    bits = {f"c{5 - index}": [(0, VDD * (32 >> index & 1)), (edge(release) + 0.7e-9, VDD * (32 >> index & 1)),
+                              (edge(release) + 0.75e-9, VDD * (code >> (5 - index) & 1))] for index in range(6)}
+    columns = {"clk": clock(count), "vin": steps(line_pins, during_precharge), "source": steps(line, during_precharge),
+               "vcal": steps(source, during_precharge),
+               "d": output(decided["d"], [0.25e-9] * count), "phase": steps(phases, during_precharge),
+               "done": [(0, 0), (edge(ready - 1) + 0.25e-9, 0), (edge(ready - 1) + 0.27e-9, VDD)],
+               "h": [(0, 0), (edge(release) + 0.7e-9, 0), (edge(release) + 0.75e-9, VDD * h)], **bits,
+               "vdd": [(0, VDD), (1, VDD)]}
+    write(name, columns, edge(count), f"calibration: untrimmed {untrimmed * 1e3:g} mV; in use after a 0 "
+          f"{use[0] * 1e3:g} mV, after a 1 {use[1] * 1e3:g} mV; on the common mode after a 0 {common[0] * 1e3:g} mV, "
+          f"after a 1 {common[1] * 1e3:g} mV; code {code}, H {h}; the pins fall short of each step by {lag:g} of it")
 
 
-def thr(name, vref, upper, lower):
-    target = 2 * vref / 3
-    levels = [target - 9e-3] * 79 + [target - 9e-3 + 3e-4 * j for j in range(61)]
-    levels += [-target + 9e-3 - 3e-4 * j for j in range(61)]
-    phases = [1] * 79 + [2] * 61 + [3] * 61
-    count = len(levels)
-    high = comparator(levels, (target + upper, target + upper))
-    low = comparator(levels, (-target + lower, -target + lower))
-    done = [(0, 0), (edge(75) + 0.25e-9, 0), (edge(75) + 0.27e-9, VDD)]
-    columns = {"clk": clock(count), "vin": steps(levels, during_precharge), "d2": output(high, [0.25e-9] * count),
-               "d0": output(low, [0.25e-9] * count), "phase": steps(phases, during_precharge), "done": done,
+def thr(name, vref, upper, lower, lag=0.0):
+    """Whole slicer: the upper and lower thresholds' errors (after 0, after 1) from +-2/3 vref, found by
+    the bench's four interleaved 8-bit searches from cal_done on; the taps dip 4 mV when CAL falls."""
+    target, window = 2 * vref / 3, 4e-3 + 0.02 * vref
+    lsb = window / 127
+    searches = {key: Search(8, side * target, lsb) for key, side in (("u0", 1), ("u1", 1), ("l0", -1), ("l1", -1))}
+    release, ready = 74, 78
+    schedule = [target - window] * ready
+    for _ in range(8):
+        schedule += [vref, (searches["u1"], 2, "d2"), (searches["l1"], 4, "d0"), -vref, (searches["l0"], 3, "d0"),
+                     (searches["u0"], 1, "d2")]
+    schedule += [0.0] * 2
+    count = len(schedule)
+    levels, pins, phases, decided = run(schedule, {"d2": tuple(target + error for error in upper),
+                                                   "d0": tuple(-target + error for error in lower)}, lag)
+    columns = {"clk": clock(count), "vin": steps(pins, during_precharge), "source": steps(levels, during_precharge),
+               "d2": output(decided["d2"], [0.25e-9] * count), "d0": output(decided["d0"], [0.25e-9] * count),
+               "phase": steps(phases, during_precharge),
+               "done": [(0, 0), (edge(ready - 1) + 0.25e-9, 0), (edge(ready - 1) + 0.27e-9, VDD)],
                "vref": [(0, vref), (1, vref)], "vdd": [(0, VDD), (1, VDD)],
-               "cal": [(0, VDD), (edge(69) + 0.25e-9, VDD), (edge(69) + 0.27e-9, 0)],
-               "taps": [(0, target), (edge(69) + 0.3e-9, target), (edge(70), target - 4e-3),
-                        (edge(79), target - 0.5e-3), (edge(90), target), (edge(120) + 0.1e-9, target),
-                        (edge(120) + 0.2e-9, target - 8e-3), (edge(120) + 0.6e-9, target)]}
-    write(name, columns, edge(count), f"outer thresholds at {vref * 1e3:g} mV: upper off by {upper * 1e3:g} mV, "
-          f"lower by {lower * 1e3:g} mV; the taps dip 4 mV after CAL falls and have 0.5 mV left at edge 79; a kick between two edges is not counted")
+               "cal": [(0, VDD), (edge(release) + 0.25e-9, VDD), (edge(release) + 0.27e-9, 0)],
+               "taps": [(0, target), (edge(release) + 0.3e-9, target), (edge(release + 1), target - 4e-3),
+                        (edge(ready + 1), target - 2.5e-3), (edge(ready + 20), target - 0.5e-3),
+                        (edge(ready + 30) + 0.1e-9, target - 0.5e-3), (edge(ready + 30) + 0.2e-9, target - 9e-3),
+                        (edge(ready + 30) + 0.6e-9, target - 0.5e-3)]}
+    write(name, columns, edge(count), f"outer thresholds at {vref * 1e3:g} mV: upper off by {upper[0] * 1e3:g} mV after a 0 "
+          f"and {upper[1] * 1e3:g} mV after a 1, lower by {lower[0] * 1e3:g} and {lower[1] * 1e3:g} mV; the taps dip "
+          f"4 mV after CAL falls and have 2.5 mV left at the first trial; a kick between two edges is not counted; "
+          f"the pins fall short of each step by {lag:g} of it")
 
 
-def trim(name, offsets):
-    levels = [-70e-3] * 2 + [-70e-3 + 1.5e-3 * j for j in range(45)] + [-8e-3]
-    levels += [-8e-3 + 2.5e-4 * j for j in range(65)] + [4e-3] + [4e-3 + 1.5e-3 * j for j in range(45)]
-    phases = [0] * 2 + [1] * 45 + [0] + [2] * 65 + [0] + [3] * 45
-    count = len(phases)
-    code = [0] * 47 + [32] * 66 + [63] * 46
-    decided = [int(level > offsets[value]) for level, value in zip(levels, code)]
-    columns = {"clk": clock(count), "vin": steps(levels, during_precharge), "d": output(decided, [0.25e-9] * count),
+def trim(name, offsets, lag=0.0):
+    """Thresholds after a 0 at codes 0, 32 and 63, each from an 11-bit search by 0.08 mV about 0, the
+    conditioning level at -100 mV."""
+    searches = [Search(11, 0, 0.08e-3) for _ in range(3)]
+    schedule, codes = [-0.1] * 2, [0, 0]
+    for number, code in enumerate((0, 32, 63)):
+        schedule += [symbol for _ in range(11) for symbol in (-0.1, (searches[number], number + 1, "d"))]
+        codes += [code] * 22
+    schedule += [-0.1]
+    codes += [63]
+    count = len(schedule)
+    levels, pins, phases, decided = run(schedule, {"d": lambda k: (offsets[codes[k]],) * 2}, lag)
+    columns = {"clk": clock(count), "vin": steps(pins, during_precharge), "source": steps(levels, during_precharge),
+               "d": output(decided["d"], [0.25e-9] * count),
                "phase": steps(phases, during_precharge), "vdd": [(0, VDD), (1, VDD)]}
-    write(name, columns, edge(count), "trim: thresholds " + ", ".join(f"code {c} at {v * 1e3:g} mV" for c, v in offsets.items()))
+    write(name, columns, edge(count), "trim: thresholds " + ", ".join(f"code {c} at {v * 1e3:g} mV" for c, v in offsets.items())
+          + f"; the pins fall short of each step by {lag:g} of it")
+
+
+def residuals(name, offsets):
+    """Whole slicer at a reference of 0 V: each comparator's offset (after 0, after 1), from the bench's
+    7-bit searches by 0.08 mV, one comparator after another from cal_done on, conditioning +-60 mV."""
+    ready, far = 78, 60e-3
+    schedule = [0.0] * ready
+    for index, comparator in enumerate(("d2", "d1", "d0")):
+        after0, after1 = Search(7, 0, 0.08e-3), Search(7, 0, 0.08e-3)
+        schedule += [symbol for _ in range(7)
+                     for symbol in (-far, (after0, 2 * index + 1, comparator), far, (after1, 2 * index + 2, comparator))]
+    schedule += [0.0] * 2
+    count = len(schedule)
+    levels, pins, phases, decided = run(schedule, offsets)
+    columns = {"clk": clock(count), "vin": steps(pins, during_precharge), "source": steps(levels, during_precharge),
+               **{key: output(decided[key], [0.25e-9] * count) for key in ("d2", "d1", "d0")},
+               "phase": steps(phases, during_precharge),
+               "done": [(0, 0), (edge(ready - 1) + 0.25e-9, 0), (edge(ready - 1) + 0.27e-9, VDD)],
+               "vdd": [(0, VDD), (1, VDD)]}
+    write(name, columns, edge(count), "slicer residuals: " + ", ".join(
+        f"{key.upper()} {pair[0] * 1e3:g} mV after a 0 and {pair[1] * 1e3:g} mV after a 1" for key, pair in offsets.items()))
 
 
 def pam4(name, wrong, cycles, power):
@@ -147,11 +241,16 @@ def pam4(name, wrong, cycles, power):
 if __name__ == "__main__":
     tcq("tcq_rise_slower.txt", 310e-12, 190e-12)
     tcq("tcq_fall_slower.txt", 190e-12, 310e-12)
-    cal("cal_after0_worse.txt", -6.3e-3, 0.73e-3, -0.41e-3)
-    cal("cal_after1_worse.txt", 4.2e-3, -0.41e-3, 0.73e-3)
-    cal("cal_out_of_window.txt", 1.5e-3, 3.0e-3, 3.0e-3)
-    thr("thr_upper_worse.txt", 0.1, 1.3e-3, -0.6e-3)
-    thr("thr_lower_worse.txt", 0.2, 0.6e-3, -1.3e-3)
+    cal("cal_after0_worse.txt", -6.3e-3, (0.73e-3, -0.41e-3), (1.23e-3, -0.61e-3), code=35, h=1)
+    cal("cal_after1_worse.txt", 4.2e-3, (-0.41e-3, 0.73e-3), (-0.61e-3, 1.03e-3), code=28, h=1)
+    cal("cal_out_of_window.txt", 1.5e-3, (6.0e-3, 6.0e-3), (6.0e-3, 6.0e-3), lag=0.05)
+    cal("cal_beyond_conditioning.txt", -75e-3, (0.2e-3, -0.2e-3), (0.2e-3, -0.2e-3))
+    thr("thr_upper_worse.txt", 0.1, (0.4e-3, 1.3e-3), (-0.6e-3, 0.2e-3))
+    thr("thr_lower_worse.txt", 0.2, (0.6e-3, -0.2e-3), (-1.3e-3, 0.3e-3))
+    thr("thr_out_of_window.txt", 0.05, (7.0e-3, 7.0e-3), (0.1e-3, 0.1e-3), lag=0.05)
     trim("trim_offsets.txt", {0: -31.1e-3, 32: 0.4e-3, 63: 30.3e-3})
+    trim("trim_beyond_window.txt", {0: -31.1e-3, 32: 0.4e-3, 63: 90e-3}, lag=0.05)
+    residuals("residuals_d1_worse.txt", {"d2": (0.3e-3, -0.5e-3), "d1": (-1.7e-3, 0.2e-3), "d0": (0.9e-3, 1.1e-3)})
+    residuals("residuals_d0_worse.txt", {"d2": (1.1e-3, 0.9e-3), "d1": (0.2e-3, -0.5e-3), "d0": (0.3e-3, -1.7e-3)})
     pam4("pam4_clean.txt", [], 72, 1.5e-3)
     pam4("pam4_two_wrong.txt", [5, 40], 72, 1.5e-3)
