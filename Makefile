@@ -33,8 +33,8 @@ build/rtl/rtl_bench.vvp: benches/rtl_bench.sv rtl/slicer_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/slicer_ctrl.sv benches/rtl_bench.sv
 
-# one bench by hand at the typical corner: build/sim/NAME/ holds the deck, its log and its record
-sim-%: netlists rtl
+# one bench by hand at the typical corner, extracted core: build/sim/NAME/ holds the deck, its log and its record
+sim-%: netlists rtl build/extracted/core.spice
 	benches/run_tt.sh benches/$*.sp build/sim/$*
 	@if [ -f meas/$*.py ]; then $(PYTHON) meas/$*.py build/sim/$*/record.txt; else grep -i '^[a-z_]* *= ' build/sim/$*/run.log; fi
 
@@ -96,19 +96,25 @@ build/rtl/trim_harness.vvp: benches/trim_harness.sv benches/search.sv
 	iverilog -g2012 -grelative-include -o $@ $<
 
 # recorded runs, outside CI: JOBS simulations at a time through benches/recorded.sh, each run's
-# command and figures (failures too) gathered in doc/runs/NAME.txt. SETTINGS adds arguments of
-# benches/run_deck.sh to every run, for example SETTINGS="'init=set xtrtol=7'".
+# command and figures (failures too) gathered in doc/runs/NAME.txt. They simulate the drawn core as
+# signoff extracts it (build/extracted/core.spice). SETTINGS adds arguments of benches/run_deck.sh
+# to every run, for example SETTINGS=core=spice/core.spice for the schematic core.
 SLOW_COLD := process=ss vdd=1.08 temp=-20 res=wcs cap=wcs hbt=wcs
 FAST_HOT := process=ff vdd=1.32 temp=100 res=bcs cap=bcs hbt=bcs
 SEEDS := 1 2 3 4 5 6 7 8 9 10
-SETTINGS ?=
+SETTINGS ?= core=build/extracted/core.spice
 JOBS ?= 3
 
 .PHONY: crossings thr-seeds drift slicer-residuals
 
+# the drawn core as signoff extracts it (Magic and netgen, capacitance only), for make sim-NAME and
+# the recorded runs
+build/extracted/core.spice: build/layout/core.gds spice/core.spice $(NETLISTS)
+	signoff extract signoff/slicer.toml core
+
 # each block's shortest bench at the crossings that the ranges allow: slow and cold with typical
 # passives, fast at low supply and hot, and passives against the transistors
-crossings: netlists rtl
+crossings: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
 	for crossing in "slow_cold_typical process=ss vdd=1.08 temp=-20" \
 	  "fast_low_hot process=ff vdd=1.08 temp=100" \
@@ -121,7 +127,7 @@ crossings: netlists rtl
 	cat doc/runs/crossings.txt
 
 # thr at a 200 mV reference over the ten seeds at ss_cold and ff_hot
-thr-seeds: netlists rtl
+thr-seeds: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
 	for seed in $(SEEDS); do \
 	  echo "thr_seed_ss_cold_$$seed thr vref=0.2 $(SLOW_COLD) seed=$$seed $(SETTINGS)"; \
@@ -131,14 +137,14 @@ thr-seeds: netlists rtl
 	cat doc/runs/thr_seeds.txt
 
 # calibrated at one temperature end, measured at the other, over the ten seeds
-drift: netlists rtl
+drift: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
 	for seed in $(SEEDS); do echo "$$seed $(SETTINGS)"; done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/drift.sh >/dev/null
 	{ echo "make drift, $$(date -u +%F)"; for seed in $(SEEDS); do cat build/runs/drift_$$seed.txt; done; } >doc/runs/drift.txt
 	cat doc/runs/drift.txt
 
 # every slice's residual in the whole slicer, reference at 0 V, over the ten seeds at tt and ss_cold
-slicer-residuals: netlists rtl
+slicer-residuals: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
 	for seed in $(SEEDS); do \
 	  echo "residuals_tt_$$seed residuals seed=$$seed $(SETTINGS)"; \

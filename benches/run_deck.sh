@@ -6,8 +6,10 @@
 # signoff/slicer.limits.toml lacks, such as the crossings of the supply and temperature ranges.
 # Usage, from the repository root after make netlists rtl:
 #   benches/run_deck.sh DECK FOLDER [process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed=N
-#                                    options="..." init="..." NAME=VALUE ...]
-# init adds a line to the run's .spiceinit; every other NAME=VALUE is a parameter of the deck.
+#                                    options="..." init="..." core=FILE NAME=VALUE ...]
+# init adds a line to the run's .spiceinit; core names the core's netlist (default the schematic,
+# spice/core.spice; the recorded runs give build/extracted/core.spice, the drawn core extracted);
+# every other NAME=VALUE is a parameter of the deck.
 set -euo pipefail
 deck=$1
 folder=$2
@@ -16,7 +18,7 @@ root=$(pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 here=$(cd "$(dirname "$deck")" && pwd)
 
-process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed=
+process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed= core=spice/core.spice
 options=$(sed -n 's/^options *= *"\(.*\)"/\1/p' signoff/slicer.toml)
 init=$(sed -n 's/^init *= *\["\(.*\)"\]/\1/p' signoff/slicer.toml)
 params=()
@@ -24,7 +26,7 @@ for pair in "$@"; do
   name=${pair%%=*}
   value=${pair#*=}
   case $name in
-    process|vdd|temp|res|cap|hbt|seed|options|init) printf -v "$name" '%s' "$value" ;;
+    process|vdd|temp|res|cap|hbt|seed|options|init|core) printf -v "$name" '%s' "$value" ;;
     *) params+=(".param $name=$value") ;;
   esac
 done
@@ -46,7 +48,10 @@ mkdir -p "$folder"
   echo ".param vdd=$vdd"
   printf '%s\n' "${params[@]}"
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-  for cell in spice/core.spice build/netlist/*.spice; do echo ".include $root/$cell"; done
+  [ -f "$core" ] || { echo "run_deck.sh: no core netlist $core" >&2; exit 1; }
+  for cell in "$core" build/netlist/*.spice; do
+    case $cell in /*) echo ".include $cell" ;; *) echo ".include $root/$cell" ;; esac
+  done
   tail -n +2 "$deck" | sed -e "s|\$ROOT|$root|g" -e "s|^\.include \([^/ ]\)|.include $here/\1|" -e '/^\.end$/d'
   echo ".param vdd=$vdd"
   printf '%s\n' "${params[@]}"

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, and a second reading of the 
 specification followed once the first circuits were under way. Each finding below gives the failing
 case, its severity, the fix (or the reason for none) and the test or run that shows it. Severity is
 *high* where a binding row would be missed, *medium* where a margin or a claim would be lost, and
-*low* where only a stretch row or the project's time is at stake. A figure from a run names it (all
-runs of 2026-12-25, on the schematic); the others are hand estimates made while reading the plan.
+*low* where only a stretch row or the project's time is at stake. A figure from a run names it; the
+others are hand estimates made while reading the plan. R1 to R18 come from runs of 2026-12-25 on the
+schematic; R19 onward answer the review of the first landing, with runs on the drawn core.
 
 Findings
 --------
@@ -62,12 +63,18 @@ Findings
      - With both pairs off balance by Vref/3, the trim's weight changes at the outer thresholds.
      - medium
      - Budget term; input pairs with enough overdrive.
-     - recorded run: thr at 200 mV over 10 seeds at ss_cold and ff_hot (not run yet)
+     - recorded run make thr-seeds (extracted core, 2026-12-26): thr at 200 mV over 10 seeds at
+       ss_cold and ff_hot, every error within the 6 mV limit, worst 5.01 mV (ff_hot seed 7) and
+       4.89 mV (ss_cold seed 7); the outer thresholds sit outward on most seeds
    * - R8
      - Calibration holds only at its own temperature.
      - medium
      - Publish the drift; re-calibration on request.
-     - recorded run: calibrate at one end, measure at the other (not run yet)
+     - recorded run make drift (extracted core, 2026-12-26, ten seeds at tt's process, residual read
+       in 0.16 mV steps): calibrated at -20 C and read at 100 C, worst 2.65 mV (seed 6); calibrated
+       at 100 C and read at -20 C, worst 2.32 mV (seed 8); at their own temperature every seed ends
+       within 1.21 mV. A part that calibrates at one end of the range and works at the other can
+       therefore exceed the 2 mV residual: re-calibration on request comes with the next issue
    * - R9
      - The clock-to-D budget was optimistic, and no corner was slow and hot.
      - high
@@ -132,6 +139,110 @@ Findings
        Y's inverter, with a keeper for the precharge half. This departs from the specification's
        NAND latch, which no row measures.
      - tcq at every corner; cal after a 0 and after a 1
+   * - R19
+     - The offset that calibration nulls is not the offset in use: 5 of 40 seeds beyond 2 mV on the
+       first landing, 14.1 mV of kickback at the top PAM4 level.
+     - high
+     - The cause was found in caltg: each gate's kickback flowed through a switch whose resistance
+       differed from its neighbour's by about 1.5% (the 2 nm length mismatch), and the two modes
+       use different switches (design failures, the cause of the offset difference). Each gate
+       now sits behind the same 150-ohm rppd after its mux, with a 75 fF MOS capacitor on the gate
+       in the core; the switches are 48 um PMOS; the input pairs are half as wide, which halves the
+       kick at its source. cal prints cal.cm_shift_mv, the offset with the gates on the common mode
+       less the offset in use, for every corner and seed.
+     - cal over 10 seeds a corner (signoff run of 2026-12-25, 23:57 UTC on the drawn core): cm_shift from
+       -0.72 to +0.48 mV at tt, -0.20 to +0.32 at ss_cold, -0.64 to +0.63 at ss_hot, -1.04 to
+       +0.64 at ff_hot; residual_offset 39 of 40 within 2 mV (worst 2.04 mV, ff_hot seed 7,
+       pending, see R25); kick 5.7 to 7.2 mV (stretch row, pending)
+   * - R20
+     - The cal bench's source impedances were not the slicer's.
+     - high
+     - cal now has the ladder on a 50-ohm reference source, T3 on VCMP and VCMN with the seeded
+       noise in series ahead of VCMP, and the line behind 50 ohm. CI's cal holds one slice, so the
+       line's loading by the other two slices is only in the recorded run of the whole slicer.
+     - cal at every corner and seed; recorded run make slicer-residuals (the whole slicer, every
+       slice's residual, 10 seeds at tt and ss_cold)
+   * - R21
+     - The outer taps are pulled in when CAL falls, and thr started too late to see it.
+     - high
+     - The ladder's segments are about 500 ohm (taps recover in about 2 ns) and the logic raises
+       cal_done ten cycles after CAL falls (78 cycles in all). thr starts its searches at cal_done
+       and reads both histories at both outer thresholds; it prints the dip and what is left of
+       it at cal_done.
+     - thr at every corner and reference (signoff run of 2026-12-25, 23:57 UTC): dip 1.5 to 9.0 mV at the
+       first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 1.54
+       mV at 50 mV, 1.81 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
+   * - R22
+     - The series rppd that balances the reference gates against the 50-ohm line spreads with the
+       sheet resistance.
+     - medium
+     - The common-mode kick that it cancels is smaller (R19: gate filter, half-width pairs), the
+       series resistor is 200 ohm, and the four gate nets are drawn alike (each gate capacitor
+       over its own input half, pairs twisted at the axis).
+     - recorded run make crossings: thr at 100 mV with res and cap wcs against ff devices, 1.41
+       mV, and bcs against ss devices, 1.39 mV (limit 4 mV)
+   * - R23
+     - D's load in tcq was a flip-flop pin and 5 fF, and the route to the logic lay outside the
+       extraction.
+     - high
+     - D and DB each carry a flip-flop pin and 16 fF, about 100 um of route from the slice to the
+       logic across from the middle slice; DB runs beside D to an equal pin, since unequal loads
+       put 10 mV of offset into the comparator (design failures).
+     - tcq at every corner (signoff run of 2026-12-25, 23:57 UTC): 492 ps at ss_cold on the extracted core,
+       over the 450 ps limit; clk_to_q pending
+   * - R24
+     - srlatch departs from the specification's NAND SR latch.
+     - medium
+     - Three recorded attempts with the NAND latch missed clock to D at ss_cold on the schematic
+       (705 and 641 ps, 549 ps, 570 ps), so the direct-drive latch stays (design failures).
+     - tcq; cal after a 0 and after a 1
+   * - R25
+     - The trim's reach at ss_cold fell short of four sigma, and the trim is much stronger at
+       ff_hot.
+     - high
+     - Not closed: a 6-bit trim cannot reach four sigma at ss_cold and keep a step at ff_hot that
+       leaves room in the 2 mV residual (design failures, the trim and four sigma). Sigma, reach
+       and step by corner are in the table below; the goal and residual_offset stay pending.
+     - trim and cal at every corner (signoff run of 2026-12-25, 23:57 UTC)
+   * - R26
+     - Smaller points: the README had the half-step unit the wrong way round; doc/ and docs/; thr's
+       operating point; the untrimmed offset read in 2 mV steps.
+     - low
+     - The README says H is low during the search and high afterwards; one folder, doc/; thr and
+       cal start from .ic on the latches and on the four gates of each slice and from the logic's
+       reset values, so the operating point converges by gmin stepping and not by the transient
+       fallback; the untrimmed search uses 10 bits of 0.08 mV (window +-40.9 mV).
+     - the decks thr and cal; their run logs show dynamic gmin stepping completed
+   * - R27
+     - The drawn core kept part of the last decision at ss_hot: 2.1 to 3.0 mV between the
+       threshold after a 0 and after a 1 (found in this review's runs).
+     - high
+     - With the layout's wiring the precharge no longer cleared the nodes after a strong decision;
+       X's and Y's precharge devices went from 4 to 6 um (design failures, the drawn core kept part
+       of the last decision).
+     - cal after a 0 and after a 1 at ss_hot: 0.06 to 0.58 mV apart over 10 seeds (signoff run of
+       2026-12-25, 23:57 UTC)
+   * - R28
+     - At ss_cold a trial within about 0.3 to 0.45 mV of the threshold leaves the comparator
+       undecided a whole period later. A search whose first trial (0 mV, where a calibrated
+       comparator sits) was undecided never met a 0, and undecided trials fell just outside the
+       bracket of the highest 0 and the lowest 1: 3 of 10 cal runs at ss_cold and 2 of 10 thr runs
+       at 200 mV (ss_cold) gave no figure.
+     - medium
+     - The measurement reads undecided trials as marking the crossing: the threshold is the middle
+       of the span of the bracket and the undecided trials outside it, or of the undecided trials
+       alone in a search with one side only (all on its open side). A span wider than 0.5 mV still
+       fails, as does an undecided trial on the wrong side. pytest cases cover each arrangement.
+     - tests/test_meas.py; cal at ss_cold over 10 seeds; recorded run make thr-seeds
+   * - R29
+     - ngspice stopped runs with "timestep too small" on the drawn core: one cal and one thr run of
+       52 under xtrtol 7, three cal runs of 40 (make drift) under xtrtol 5.
+     - medium
+     - The timestep collapsed to 3e-22 s between breakpoints of the XSPICE bridges. The
+       configurations use xtrtol 5 with minbreak 0.1 ps, which merges such breakpoints. The thr run
+       and the three drift runs ran through with both; the cal run was tried at xtrtol 5 alone and
+       at 7 with minbreak, and ran through each time.
+     - recorded run make drift (40 cal runs, none stopped); the signoff run in CI
 
 Run times
 ---------
@@ -198,27 +309,37 @@ its run time by a fifth. CI, run once on a clean clone with an empty HOME, took 
 Trim strength
 -------------
 
-The trim's reach from mid-code to the nearer end, from trim in the same run:
+Untrimmed offset sigma over 10 seeds (cal), and the trim's reach from mid-code to the nearer end and
+its step (trim), in the signoff run of 2026-12-25, 23:57 UTC on the drawn core:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Sigma
      - Half range
      - Step
+     - Half range less four sigma
    * - tt
-     - 23.9 mV
-     - 0.77 mV
+     - 4.57 mV
+     - 25.3 mV
+     - 0.80 mV
+     - 7.0 mV
    * - ss_cold
-     - 13.4 mV
-     - 0.44 mV
+     - 4.34 mV
+     - 15.6 mV
+     - 0.50 mV
+     - -1.8 mV
    * - ss_hot
+     - 4.90 mV
      - 20.7 mV
-     - 0.68 mV
+     - 0.66 mV
+     - 1.2 mV
    * - ff_hot
-     - 36.9 mV
-     - 1.20 mV
+     - 4.87 mV
+     - 36.2 mV
+     - 1.15 mV
+     - 16.7 mV
 
-The strongest corner (ff_hot) is 2.76 times the weakest (ss_cold), over the 2:1 of the budget, and
-the reach at ss_cold is under the 20 mV budgeted. With the untrimmed sigma of 3.43 mV at ss_cold,
-the goal trim_cover_margin_mv is -0.34 mV, so it stands on the pending list.
+The goal trim_cover_margin_mv is the worst of the last column, -1.77 mV at ss_cold, and stands on the
+pending list with its reasons (R25). The trim is 2.32 times stronger at ff_hot than at ss_cold.

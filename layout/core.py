@@ -30,8 +30,8 @@ DEVICES = {
     "M6": ("pmos", "4u", "0.13u", 4, "X", "VDD", "Y"),
     "M10": ("pmos", "6u", "0.13u", 3, "CK", "VDD", "P"),
     "M11": ("pmos", "6u", "0.13u", 3, "CK", "VDD", "Q"),
-    "M12": ("pmos", "4u", "0.13u", 2, "CK", "VDD", "X"),
-    "M13": ("pmos", "4u", "0.13u", 2, "CK", "VDD", "Y"),
+    "M12": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "X"),
+    "M13": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "Y"),
     # trim capacitors on P and Q, binary weighted, bit 5 in two halves, with grounded dummies at
     # the row ends; four rows a side keep the arrays no wider than the latch
     "CP5a": ("nmos", "2.4u", "0.16u", 16, "P", "TP5", "TP5"),

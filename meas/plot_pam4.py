@@ -37,7 +37,7 @@ def plot(path, out):
     levels.set_xlabel("time (ns)")
     levels.set_ylabel("level")
     levels.legend(loc="upper left", fontsize=8, ncol=2)
-    figure.suptitle("PAM4 at tt, 200 mVppd, reference 100 mV (transistors, make sim)", fontsize=10)
+    figure.suptitle("PAM4 at tt, 200 mVppd, reference 100 mV (transistors, extracted core, make sim)", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -90,15 +90,25 @@ def supply(record):
     return vdd
 
 
+# the widest span of inputs over which trials near a threshold may still be undecided a period after
+# the edge: 0.3 to 0.45 mV was seen at ss_cold on the drawn core (thr at 200 mV over ten seeds)
+METASTABLE_MV = 0.5
+
+
 def search(inputs, decided, chosen, history, count, sources=None):
     """The threshold from the trials of one bench search (the edges chosen), each of which must follow a
     decision equal to history (0 or 1), count of them: midway between the highest input decided 0 and the lowest
     decided 1, and whether the search ended at an edge of its window. A search that met no 1 ends on the
     top of its window and reads as its highest trial; one that met no 0 reads as its lowest, so a
     threshold outside the window reads as that edge. With sources (the bench dac's own level at each
-    edge) the edge is the dac's, since the line may fall short of it at the pins. An undecided trial is
-    dropped where its input lies between the highest 0 and the lowest 1, since it marks the crossing;
-    anywhere else it raises."""
+    edge) the edge is the dac's, since the line may fall short of it at the pins.
+    An undecided trial (the comparator still short of a logic level a period after the edge) lies in
+    the comparator's metastable zone, so it marks the crossing: one between the highest 0 and the
+    lowest 1 is dropped; where some lie outside that bracket, the threshold is the middle of the span
+    of the bracket and those trials; a search that met no 0 (or no 1) because its trials at the
+    crossing were undecided reads as the middle of the span of the undecided trials, provided that all
+    lie below its lowest 1 (above its highest 0). A span wider than METASTABLE_MV, or undecided trials
+    on the wrong side of a search with one side only, raise."""
     index = np.nonzero(chosen)[0]
     if len(index) != count:
         raise MeasureError(f"{len(index)} trials in a search of {count}")
@@ -111,13 +121,21 @@ def search(inputs, decided, chosen, history, count, sources=None):
     zeros, ones, undecided = values[results == 0], values[results == 1], values[results < 0]
     if not len(ones) or not len(zeros):
         if len(undecided):
+            one_sided = (len(ones) and np.all(undecided < ones.min())
+                         or len(zeros) and np.all(undecided > zeros.max()))
+            if one_sided and np.ptp(undecided) <= METASTABLE_MV * 1e-3:
+                return float((undecided.min() + undecided.max()) / 2), False
             raise MeasureError("an undecided comparator in a search that ended at its window's edge")
         levels = values if sources is None else sources[index]
         return (levels.max() if not len(ones) else levels.min()), True
     low, high = sorted((zeros.max(), ones.min()))
-    if np.any((undecided < low) | (undecided > high)):
+    outside = undecided[(undecided < low) | (undecided > high)]
+    if not len(outside):
+        return (zeros.max() + ones.min()) / 2, False
+    low, high = min(low, outside.min()), max(high, outside.max())
+    if high - low > METASTABLE_MV * 1e-3:
         raise MeasureError("an undecided comparator away from the crossing")
-    return (zeros.max() + ones.min()) / 2, False
+    return float((low + high) / 2), False
 
 
 def record_path(argv):

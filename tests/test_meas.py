@@ -181,9 +181,32 @@ def test_search_drops_an_undecided_trial_at_the_crossing_only():
     chosen = np.arange(10) % 2 == 1
     decided = np.array([0, 0, 0, 1, 0, 0, 0, 1, 0, -1])
     assert record.search(inputs, decided, chosen, 0, 5)[0] == pytest.approx(0.25e-3)
+    # undecided just beyond the bracket [0.2, 0.3]: the span 0.2 to 0.4 mV is the crossing
     decided = np.array([0, 0, 0, -1, 0, 0, 0, 1, 0, 1])
+    assert record.search(inputs, decided, chosen, 0, 5) == (pytest.approx(0.3e-3), False)
+    # undecided 1.2 mV from the bracket: wider than any metastable zone, so no crossing is read
+    far = np.array([-9, 0.0, -9, 1.4, -9, 0.2, -9, 0.3, -9, 0.25]) * 1e-3
     with pytest.raises(record.MeasureError, match="undecided"):
-        record.search(inputs, decided, chosen, 0, 5)
+        record.search(far, decided, chosen, 0, 5)
+
+
+def test_search_reads_undecided_trials_as_the_crossing_where_no_decided_side_brackets_it():
+    # a search after calibration starts at 0 mV, inside the metastable zone: no 0 is ever decided
+    inputs = np.array([-9, 0.0, -9, 2.56, -9, 1.28, -9, 0.64, -9, 0.1, -9, 0.02]) * 1e-3
+    chosen = np.arange(12) % 2 == 1
+    decided = np.array([0, -1, 0, 1, 0, 1, 0, 1, 0, -1, 0, -1])
+    assert record.search(inputs, decided, chosen, 0, 6) == (pytest.approx(0.05e-3), False)
+    # the mirror case: no 1 decided, the undecided trials above the highest 0
+    flipped = np.where(decided == 1, 0, decided)
+    flipped[::2] = 0
+    assert record.search(-inputs, flipped, chosen, 0, 6) == (pytest.approx(-0.05e-3), False)
+    # an undecided trial above a decided 1 with no 0 decided: no crossing can be read
+    decided = np.array([0, 1, 0, 1, 0, 1, 0, -1, 0, 1, 0, -1])
+    with pytest.raises(record.MeasureError, match="undecided"):
+        record.search(inputs, decided, chosen, 0, 6)
+    # every trial undecided: no side at all
+    with pytest.raises(record.MeasureError, match="undecided"):
+        record.search(inputs, np.where(chosen, -1, 0), chosen, 0, 6)
 
 
 def test_search_fails_a_trial_with_the_wrong_history_or_a_cut_search():

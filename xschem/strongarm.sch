@@ -70,13 +70,13 @@ C {lab_pin.sym} 500 -450 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 460 -420 0 0 {name=l42 lab=CK}
 C {lab_pin.sym} 500 -390 0 0 {name=l43 lab=Q}
 C {lab_pin.sym} 500 -420 0 0 {name=l44 lab=VDD}
-T {clears the kick on X, Y before the edge} 600 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -420 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {X and Y: 6 um; at 4 um, with the drawn core's wiring, they kept part of the last decision at ss_hot (2.8 mV between after a 0 and after a 1); taller fingers, so the drawn row keeps its length} 600 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -420 0 0 {name=M12 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -450 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 620 -420 0 0 {name=l46 lab=CK}
 C {lab_pin.sym} 660 -390 0 0 {name=l47 lab=X}
 C {lab_pin.sym} 660 -420 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -420 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -420 0 0 {name=M13 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -450 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 740 -420 0 0 {name=l50 lab=CK}
 C {lab_pin.sym} 780 -390 0 0 {name=l51 lab=Y}

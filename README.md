@@ -7,13 +7,14 @@ clocked at 1 GHz, decide at 0 and at plus and minus two-thirds of a reference am
 with a 6-bit MOS-capacitor trim on the comparator's internal nodes before the first symbol. The
 thresholds come from an rppd ladder on the reference, so they follow Vref over a 4:1 range.
 
-This is the first cut: every block is a transistor schematic with estimated wire loads, nothing is
-drawn yet, and the figures below come from schematics.
+The comparator core (StrongArm, the two trim arrays and the SR latch) is drawn by a KLayout script
+and signed off extracted; every bench of the slicer simulates that extracted core. The other blocks
+(caltg, trimdrv, clkbuf, ladder) are transistor schematics, not drawn yet.
 
 ## Block diagram
 
 ```
- REFP -[50R]-+  ladder: 6 x rppd, 5 pF on each tap
+ REFP -[50R]-+  ladder: 6 x rppd (about 500 ohm), 5 pF on each tap
  REFN -[50R]-+  T5 = mid + Vref/3    T3 = mid    T1 = mid - Vref/3
                      |                  |             |
  INP -[50R]--+-------+------------------+-------------+-------------------------
@@ -21,7 +22,7 @@ drawn yet, and the figures below come from schematics.
              |   slice1: RFP=RFN=T3    -> D1 (0)            V(INP)-V(INN) > V(RFP)-V(RFN)
              |   slice0: RFP=T1 RFN=T5 -> D0 (-2/3 Vref)
  CLK --------+   one slice:
-                   INP,INN,RFP,RFN -> caltg -> gates; while CAL all four gates go to T3
+                   INP,INN,RFP,RFN -> caltg -> 150R -> gates; while CAL all four gates go to T3
                    CLK -> clkbuf -> core: strongarm -X,Y-> srlatch -> D, DB
                    P,Q <- trimcap x2 <- trimdrv <- C[5:0], H
  slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, codes[17:0], cal_done, saturated[2:0]
@@ -32,65 +33,90 @@ drawn yet, and the figures below come from schematics.
 | strongarm | xschem/strongarm.sch | signal pair and reference pair on one tail, PMOS precharge of P, Q, X and Y |
 | trimcap | xschem/trimcap.sch | binary MOS capacitors, each bit its own device, and the half-step unit |
 | srlatch | xschem/srlatch.sch | set-reset latch that drives D and DB directly from X and Y, with a keeper |
-| core | spice/core.spice | strongarm, a trimcap on P and on Q, srlatch and the wire loads |
+| core | spice/core.spice, layout/core.py | strongarm, a trimcap on P and on Q, srlatch and a 75 fF capacitor on each gate; drawn |
 | trimdrv | xschem/trimdrv.sch | trim drivers, TP from the code and TQ from its complement |
-| caltg | xschem/caltg.sch | 2:1 mux at each gate: the pin, or the common mode while CAL is high |
+| caltg | xschem/caltg.sch | 2:1 mux of 48 um PMOS at each gate (the pin, or the common mode while CAL is high), 150 ohm after each mux, 200 ohm ahead of each reference input |
 | clkbuf | xschem/clkbuf.sch | two skewed inverters |
 | slice | spice/slice.spice | caltg, trimdrv, clkbuf and core |
-| ladder | xschem/ladder.sch | six rppd segments with decoupled taps |
-| slicer | spice/slicer.spice | ladder and three slices |
+| ladder | xschem/ladder.sch | six rppd segments with 5 pF on each tap |
+| slicer | spice/slicer.spice | ladder and three slices; each D and DB loaded by a flip-flop pin and 16 fF of route |
 | slicer_ctrl | rtl/slicer_ctrl.sv | start-up calibration, written for N comparators |
 
 Calibration runs the three comparators in parallel. Each trim bit is set MSB first, the decision in
 flight is discarded, eight decisions are counted and the majority keeps or clears the bit (a tie of
-four clears it). The half-step unit is on during the search so that it rounds, and off afterwards.
-A final code of 0 or 63 raises `saturated`. Calibration takes 72 cycles from reset release.
+four clears it). The half-step unit H is off (low) during the search, so that the search rounds,
+and on (high) once the code is final. A final code of 0 or 63 raises `saturated`. CAL falls after
+the last bit and cal_done rises ten cycles later, once the ladder's taps have settled: 78 cycles
+from reset release.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads, in the CI run of
-2026-12-25 on a clean clone (`signoff run signoff/slicer.toml`, verdict SIGNOFF OPEN), over the four
-corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C). A row not
-met stands in signoff/pending.
+Every figure below comes from the signoff run of 2026-12-25, 23:57 UTC (`signoff run
+signoff/slicer.toml`, printed in doc/runs/signoff_slicer.txt; its verdict was SIGNOFF FAIL because
+clk_to_q and the fault tail_length, which cannot be caught while clk_to_q fails, were not yet on the
+pending list; both are now), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100
+C) and ff_hot (1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the
+other blocks as schematics. The core alone: `signoff run signoff/core.toml` of the same evening.
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 2.2 mV or more (5 of 40 seeds beyond 2 mV) | no, pending |
-| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 3.66, 3.43, 3.65, 3.55 mV | |
-| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 23.9, 13.4, 20.7, 36.9 mV | no at ss_cold (margin -0.34 mV), pending |
-| outer threshold error, Vref 50 mV | 3 mV | 1.25 mV (ff_hot) | yes |
-| outer threshold error, Vref 100 mV | 4 mV | 2.25 mV (ff_hot) | yes |
-| outer threshold error, Vref 200 mV | 6 mV | 3.94 mV (ff_hot) | yes |
-| clock to D, 5 mV, 1 GHz | 450 ps | 434 ps (ss_cold) | yes, on the schematic |
-| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision at tt, ss_cold and ss_hot | no |
-| kickback at the input, top PAM4 level (stretch) | 5 mV | 14.1 mV (tt) | no |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 39 of 40 within 2 mV; 2.04 mV at ff_hot seed 7 | no, pending |
+| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.64 mV (ff_hot) | |
+| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.90, 4.87 mV | |
+| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.3, 15.6, 20.7, 36.2 mV | no at ss_cold (-1.77 mV), pending |
+| outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
+| outer threshold error, Vref 100 mV | 4 mV | 1.81 mV (ss_hot) | yes |
+| outer threshold error, Vref 200 mV | 6 mV | 2.82 mV (ss_cold) | yes |
+| clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold; 302 ps at tt) | no, pending |
+| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | 299 ps at tt; no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
+| kickback at the input, top PAM4 level (stretch) | 5 mV | 7.15 mV (ss_cold) | no, pending |
 | PAM4 errors, 64 symbols after calibration, tt | 0 | 0 | yes |
 | PAM4 errors, every corner | 0 | 0 | yes |
-| cycles from reset release to cal_done | 100 | 72 | yes |
-| power at tt, 1 GHz, decoding | 2 mW | 1.75 mW | yes |
-| input-referred noise (an estimate from .noise) | 1.5 mV | 0.60 mV (ff_hot) | yes |
+| cycles from reset release to cal_done | 100 | 78 | yes |
+| power at tt, 1 GHz, decoding | 2 mW | 1.94 mW | yes |
+| input-referred noise (an estimate from .noise) | 1.5 mV | 0.89 mV (ff_hot) | yes |
 | model threshold against transistors | 1.5 mV | no model yet | pending |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | no flow yet | pending |
+| core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
+| core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
-The decisions of `make sim` are plotted in docs/pam4_decisions.png: the line carries PAM4 through
+signoff's notes call the stretch rows "measured on the schematic" although every slice in those runs
+holds the extracted core (each run's netlist, build/signoff/slicer/spec/*/cells.spice, has Magic's
+devices and capacitances); the figures above are the extracted core's.
+
+![layout of the core](doc/core_layout.png)
+
+The decisions of `make sim` (tt, extracted core, 0 errors, 1.94 mW) are plotted in doc/pam4_decisions.png: the line carries PAM4 through
 calibration, and the three comparators decode it from cal_done on.
 
 ## Use
 
 ```
-make sim     # the whole slicer calibrating and decoding PAM4 at tt; writes docs/pam4_decisions.png
-make test    # pytest of the measurement scripts, then signoff run on each configuration
+make sim     # the whole slicer calibrating and decoding PAM4 at tt; writes doc/pam4_decisions.png
+make test    # pytest, the layout rule scripts, then signoff run on each configuration
 ```
 
-The tools are ngspice with XSPICE d_cosim, xschem, Icarus Verilog, Yosys, Python 3 with numpy,
-pytest and matplotlib, and `signoff`, the sign-off command that this project needs and does not
-contain (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs
-what is missing and runs `make test`.
+The tools are ngspice with XSPICE d_cosim, xschem, KLayout (with the kit's PCells), Icarus Verilog,
+Yosys, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that this
+project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
+reason. `.ci/run` installs what is missing and runs `make test`.
 
-`make sim-NAME` runs one bench at tt into build/sim/NAME (for example `make sim-tcq`), and
-`signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another corner.
+`make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
+`make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another
+corner with the extracted core. `make layout` draws the core into build/layout/core.gds, and `make
+rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on it.
+
+The recorded runs, outside CI, simulate the extracted core (build/extracted/core.spice, from
+`signoff extract`) and write their commands and figures, failures included, to doc/runs/:
+
+| target | what it runs |
+|---|---|
+| `make crossings` | tcq, trim, noise and thr at 100 mV at the crossings of the supply and temperature ranges and of the passives against the transistors |
+| `make thr-seeds` | thr at 200 mV over ten mismatch seeds at ss_cold and ff_hot |
+| `make drift` | cal at -20 C and at 100 C, each code then held and measured at the other end, ten seeds at tt |
+| `make slicer-residuals` | the whole slicer's three residuals over ten seeds at tt and ss_cold |
 
 ## Layout of the repository
 
@@ -98,10 +124,10 @@ what is missing and runs `make test`.
 |---|---|
 | xschem/ | leaf blocks |
 | spice/ | core, slice and slicer |
+| layout/ | the core's KLayout script and the two rule scripts |
 | rtl/ | slicer_ctrl |
-| benches/ | ngspice decks, the d_cosim harnesses and the RTL bench |
+| benches/ | ngspice decks, the d_cosim harnesses, the RTL bench and the recorded-run scripts |
 | meas/ | measurement scripts that read the decks' records |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations of the slicer and of the core, and the pending list |
 | tests/ | pytest, test records in cases/, planted faults in faults/ |
-| doc/ | design review |
-| docs/ | design failures and plots |
+| doc/ | design review, design failures, the recorded runs and plots |

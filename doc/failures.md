@@ -108,3 +108,155 @@ added on each gate in a copy of the deck (an experiment, which no design could a
 gates), the same seed ended at code 33 and within 0.9 mV, so the kickback is a main cause. Not
 fixed: the row residual_offset is pending, and the fix (kickback cancellation, or gate impedances
 that are the same in both modes) belongs to the closing of corners and mismatch.
+## The offset during calibration differed from the offset in use: the cause
+
+The offset that the search nulls, with all four gates on T3, differed from the offset in use by -1.0
+to +3.0 mV over eight seeds at tt, in a deck of the whole slicer that swept the middle slice's input
+and then, with CAL held high and the code at 32, a source in series with VCMP (exploration runs of
+2026-12-25; the deck was not kept, and cal now prints the same figure as cal.cm_shift_mv). Known
+offsets of 5 mV placed on one input device, one reference device or one latch device moved the
+difference by no more than the 0.25 mV step of that sweep, and with the mismatch of caltg's devices
+switched off (the kit's mm_ok) the difference stayed within one step. The cause was therefore the
+switches: each gate's kickback, 60 to 80 mV deep, flowed through a switch whose resistance differs
+by about 1.5% from its neighbour's, mostly from the 2 nm length mismatch of a 0.13 um device, and
+the use and calibration paths use different switches. Gate capacitors alone halved the difference.
+Each gate now sits behind the same 150-ohm rppd after its mux, with a 150 fF MOS capacitor on the
+gate in the core, and the switches are 48 um PMOS (their resistance mismatch scales as 1/W). The
+difference then stayed within one step over eight seeds at tt.
+
+## Outer taps pulled in when CAL fell
+
+When CAL falls the reference gates of the outer slices move from T3 to T5 and T1 and take their
+charge from the taps. On the first landing T5 - T1 sat 4.1 mV low at 200 mV, 3 ns after CAL fell,
+and recovered with the 16 ns time constant of the 23 k ladder and its 5 pF capacitors; with the
+gate capacitors above the dip grew to 9.6 mV (exploration runs of 2026-12-25 with both outer slices
+and the ladder). The ladder is now 500-ohm segments, so the taps recover in about 2 ns, with the
+two end segments 50 ohm shorter so that the bench's 50-ohm reference source leaves T5 - T1 at two
+thirds of the open-circuit reference. The logic raises cal_done ten cycles after CAL falls, when
+0.14 mV of the dip is left; calibration takes 78 cycles.
+
+## srlatch: the NAND latch missed clock to D in three attempts
+
+The review asked for the specification's NAND SR latch back. Three attempts were run at ss_cold on
+the schematic with D loaded by a flip-flop pin and route, each above the 450 ps limit before any
+layout capacitance (tcq-style decks, exploration runs of 2026-12-25):
+1. NAND pair with X and Y on the grounded devices and an output inverter on each side, on the
+   first landing's comparator with the gate capacitors: 705 ps; a grid of NAND and inverter sizes
+   gave 641 ps at best.
+2. The comparator resized first (a grid of 64 sizings of the latch pair, precharge and tail; the
+   fastest regenerated at 313 ps), then the NAND sizes again: 549 ps (528 ps at ss_hot).
+3. An output stage that pulls D up from the inverted set node and down from the reset node, so
+   that D's rise skips the second NAND: 570 ps on the worse edge.
+At ss_cold X and Y both fall to about 0.45 V and regenerate slowly from there, and a NAND input
+switches only once X is well below that level; the direct-drive latch turns D on as soon as X
+passes about 0.6 V. The direct-drive latch therefore stays.
+
+## srlatch: larger drivers made the threshold depend on the last decision
+
+Drivers of 4 um and 3 um for a flip-flop pin and 16 fF of route cut clock to D by about 40 ps at
+ss_cold, but the threshold after a 1 then sat 4.75 mV below the threshold after a 0 at ss_hot
+(-1.0 mV at ss_cold), against -0.5 mV for the first cut's sizes in the same deck, a sweep up and
+then down of one slice with estimated layout loads (exploration runs of 2026-12-25). Near
+metastability X and Y both fall to mid-supply, both output drivers conduct, D and DB sag, and the
+sag couples back into X and Y through the drivers' gates. Larger compensation capacitors made it
+worse (-7.25 mV at 4 um). The first cut's sizes are back.
+
+## Faster comparator sizings raised the offset to 6.4 mV sigma
+
+A 6 um, 0.18 um latch pair with a 28 um tail decided 20% sooner at ss_cold, but the untrimmed
+offset sigma over ten seeds rose from about 4 to 6.4 mV at tt and 7.4 mV at ss_cold, beyond what
+the trim can reach (exploration runs of 2026-12-25). The latch pair keeps 10 um; its length went
+from 0.25 to 0.2 um, the tail from 14 to 20 um and the clock buffer grew by half.
+
+## Unequal loads on D and DB put 10 mV of offset into the comparator
+
+With a flip-flop pin and 16 fF on D and nothing on DB, the slice's threshold at mid-code sat 10.3 mV
+high at ss_cold (trim deck, exploration run of 2026-12-25), because the direct-drive outputs load
+X and Y through their gates. DB now carries the same load as D: it runs beside D to the logic and
+ends on an equal pin.
+
+## Layout: the drawn core added 60 to 100 ps of clock to D at the slow corners
+
+The first drawn core carried 35 fF of wiring on each of P and Q, 15 fF on X and Y and 5 to 6 fF on
+SI and RI, against 2 to 3 fF estimated, and the slice's tcq with the extracted core read 530 ps at
+ss_cold (signoff sim of tcq, 2026-12-25). Before the nets of each differential pair were twisted
+at the axis, the extracted core carried 10.9 mV of offset and decided the same way at +-5 mV.
+Removing or adding capacitors in copies of the extracted netlist showed that total capacitance is
+the wrong measure: at ss_cold 1 fF from X to SI cost about 36 ps, 1 fF between X and Y about 16 ps,
+1 fF more on P than on Q about 30 ps, and 1 fF from P to ground almost nothing. The latch region
+was then packed into one row above a single channel, nets that switch against each other were kept
+0.7 um apart or shielded, CK was brought up the axis, the pull-downs of the latch were moved beside
+their inverters, and the core was redrawn for the smaller input pairs: 1398 um2, P and Q 29.7 fF, X
+and Y 9.9 fF, SI and RI 2.7 fF, left and right within 0.16 fF on every pair. The slice's clock to
+D with the extracted core is 491 ps at ss_cold, and the core alone 435 ps (signoff sim of tcq and
+signoff run of core.toml, 2026-12-25). The schematic alone gives 450 ps in the slice at ss_cold,
+so the row clk_to_q is not closed by layout; it stands in signoff/pending.
+
+## The drawn core kept part of the last decision at ss_hot
+
+With the drawn core extracted, cal at ss_hot read the residual after a 1 between 1.0 and 3.2 mV
+below the residual after a 0 on every seed (2.1 to 3.0 mV; 0.9 to 1.4 mV at ss_cold, 0.2 to 0.5
+mV at tt and ff_hot), and ss_hot seeds 5 and 2 ended at -2.94 and +2.06 mV (signoff run of
+2026-12-25 on the first drawn core). The schematic core gave 0.4 to 0.7 mV in the same bench and
+seeds, and a slow ramp through the threshold (no strong decision before the trial) gave 0.5 mV on
+the extracted core, so the memory came from the strong conditioning decisions: with the layout's
+wiring on P, Q, X and Y the precharge had not brought the nodes back when the next evaluation
+began, and the side that had fallen started lower. Copies of the extracted netlist and of the
+layout were run at ss_hot, seed 5 (benches/recorded.sh runs of cal, 2026-12-25):
+
+| precharge of P and Q, of X and Y | clock buffer | after 1 less after 0 at ss_hot | clock to D, ss_cold | slice power, tt |
+|---|---|---|---|---|
+| 6 um, 4 um (first drawn core) | as drawn | -2.80 mV | 491 ps | |
+| 12 um, 8 um (netlist copy) | as drawn | -0.16 mV | 503 ps | |
+| 6 um, 8 um (netlist copy) | as drawn | +0.75 mV | 491 ps | |
+| 6 um, 4 um | first stage pulls up twice as hard | -0.86 mV | | |
+| 9 um, 6 um (drawn) | as drawn | -0.37 mV (seeds 2, 4: -0.25, -0.28) | 501 ps | 705 uW |
+| 9 um, 4 um (drawn) | as drawn | -1.73 mV (seed 2: -1.97) | 502 ps | 696 uW |
+| 9 um, 4 um (drawn) | two thirds the size | -3.52 mV (seed 2: -4.40) | 524 ps | 658 uW |
+| 6 um, 6 um (drawn, kept) | as drawn | +0.17 mV (seeds 2, 4: +0.36, +0.43) | 492 ps | 686 uW |
+
+The slice's power came from a deck of one slice with a supply for each block and the input
+toggling every cycle. The precharge devices of X and Y are now 6 um, drawn as taller fingers so that
+the latch row keeps its length. The full sign-off run with 9 um on P and Q read 2.0006 mW in pam4
+at tt, over the 2 mW limit, which is why P and Q kept 6 um; two thirds of the slice's power is
+the core's switched capacitance and a third the clock buffer charging the tail's and the precharge
+devices' gates.
+
+## The trim covers four sigma at ss_cold in no sizing tried so far
+
+The goal trim_cover_margin_mv asks the trim's reach from mid-code to cover four sigma of the
+untrimmed offset at every corner; ss_cold binds, where the capacitive trim is weakest (its weight
+follows the input pairs' overdrive). Recorded states:
+1. First landing: reach 13.4 mV at ss_cold against four sigma of 13.7 mV (sigma 3.43 mV), margin
+   -0.34 mV; the trim 2.76 times stronger at ff_hot (signoff run of the first landing).
+2. Faster comparator sizings (above): sigma 6.4 to 7.4 mV, far beyond the reach.
+3. Input pairs halved in width for less kickback (the cause of the offset shift between the two
+   modes), trim bits each a single device at 0.16 um: reach 15.6 mV at ss_cold and 36.2 mV at
+   ff_hot (2.3 times), sigma 4.34 to 4.90 mV, margin -1.77 mV (signoff run of 2026-12-25 on the
+   drawn core).
+The trim cannot be made stronger to close the goal: covering 4 x 4.34 mV with room for the scatter
+of a 10-seed sigma (about a fifth) needs some 21 mV at ss_cold, so 49 mV and a step of 1.6 mV at
+ff_hot, whose half step and the 1.0 mV mode shift seen there already reach the 2 mV residual. A
+seventh trim bit, or input pairs large enough for a sigma near 3.5 mV with the kickback held down
+otherwise, would be needed; the goal stays on the pending list.
+
+## One seed at ff_hot ends at 2.04 mV
+
+On the final circuit 39 of 40 seeds calibrate within 2 mV; ff_hot seed 7 ends at 2.04 mV after a 0
+and 1.80 mV after a 1 (signoff run of 2026-12-25). At ff_hot the trim's step is 1.17 mV; that seed's
+search ended 1.4 mV off on the common mode (a majority vote of eight decided the last bit the wrong
+way under the injected noise), and the offset shift between the two modes added -0.56 mV. Attempts
+on residual_offset, each a signoff run: the first landing (5 of 40 beyond 2 mV), the gate filter
+with 48 um switches and smaller input pairs (the mode shift within about 1 mV, but 4 of 40 beyond
+at ss_hot and ff_hot through the precharge, above), and the precharge of X and Y at 6 um (1 of 40).
+The row stays pending with 2.04 mV.
+
+## Benches: ngspice stopped with "timestep too small"
+
+On the drawn core one cal run (tt, seed 10) and one thr run (ff_hot, 200 mV) of the signoff run
+stopped with "timestep too small", the step at 3e-22 s, under xtrtol 7; both ran through without
+xtrtol and at 5. Under xtrtol 5 three of the forty cal runs of make drift then stopped the same way
+(bench runs of 2026-12-26). The step had collapsed between breakpoints that the XSPICE bridges set
+a hair apart; ngspice's minbreak of 0.1 ps merges them. With xtrtol 5 and minbreak the thr run and
+the three drift runs ran through, as did all forty runs of make drift again; the cal run was tried
+at xtrtol 5 alone and at 7 with minbreak, and ran through each time. The configurations use xtrtol 5 and minbreak 0.1 ps.
