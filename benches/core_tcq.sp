@@ -27,11 +27,15 @@ rlow 0 zero 1k
 xcore vdd 0 ck inp inn rfp rfn one zero zero zero zero zero zero zero one one one one one d db core
 
 * D and DB loaded as in the slice's tcq bench: the logic sits across from the middle slice, about
-* 100 um of route (16 fF) to a kit flip-flop's D pin; DB runs beside D to an equal load
+* 100 um of route (16 fF) to a kit flip-flop's D pin (the two devices that D drives in
+* sg13g2_dfrbp_1, as dpin in spice/slice.spice, which this bench does not include); DB runs beside D
+* to an equal load
 vddl vddl 0 {vdd}
-xload q qn 0 d vddl vddl 0 sg13g2_dfrbp_1
+xloadn dout d 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xloadp dout d vddl vddl sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 croute d 0 16f
-xloadb qb qbn 0 db vddl vddl 0 sg13g2_dfrbp_1
+xloadbn dbout db 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+xloadbp dbout db vddl vddl sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 crouteb db 0 16f
 
 * three cycles settle; then two rising and two falling decisions, each timed from its clock edge

@@ -27,12 +27,12 @@ rlow 0 low 1k
 xs vdd 0 clk inp inn refp refn low trim low trim trim trim trim trim low trim trim trim trim trim
 + low trim trim trim trim trim d2 d1 d0 slicer
 
-* each D: a kit flip-flop's D pin and 16 fF of route. The logic sits across from the middle of the
+* each D: a kit flip-flop's D pin (dpin) and 16 fF of route. The logic sits across from the middle of the
 * three slices, so the farthest D runs about 100 um of Metal2 (0.155 fF/um); slicer loads each DB alike.
 vddl vddl 0 {vdd}
-xload2 q2 qn2 0 d2 vddl vddl 0 sg13g2_dfrbp_1
-xload1 q1 qn1 0 d1 vddl vddl 0 sg13g2_dfrbp_1
-xload0 q0 qn0 0 d0 vddl vddl 0 sg13g2_dfrbp_1
+xload2 d2 vddl 0 dpin
+xload1 d1 vddl 0 dpin
+xload0 d0 vddl 0 dpin
 croute2 d2 0 16f
 croute1 d1 0 16f
 croute0 d0 0 16f

@@ -47,12 +47,12 @@ adac [cal_d h_d c2_5d c2_4d c2_3d c2_2d c2_1d c2_0d c1_5d c1_4d c1_3d c1_2d c1_1
 xs vdd 0 clk inp inn refp refn cal h c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 d2 d1 d0 slicer
 
-* each D: a kit flip-flop's D pin and 16 fF of route. The logic sits across from the middle of the
+* each D: a kit flip-flop's D pin (dpin) and 16 fF of route. The logic sits across from the middle of the
 * three slices, so the farthest D runs about 100 um of Metal2 (0.155 fF/um); slicer loads each DB alike.
 vddl vddl 0 {vdd}
-xload2 q2 qn2 0 d2 vddl vddl 0 sg13g2_dfrbp_1
-xload1 q1 qn1 0 d1 vddl vddl 0 sg13g2_dfrbp_1
-xload0 q0 qn0 0 d0 vddl vddl 0 sg13g2_dfrbp_1
+xload2 d2 vddl 0 dpin
+xload1 d1 vddl 0 dpin
+xload0 d0 vddl 0 dpin
 croute2 d2 0 16f
 croute1 d1 0 16f
 croute0 d0 0 16f

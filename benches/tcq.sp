@@ -28,13 +28,13 @@ rhigh high trim 1k
 rlow 0 low 1k
 xs vdd 0 clk inp inn rfp rfn vcmp vcmn low low trim trim trim trim trim trim d db slice
 
-* D: a kit flip-flop's D pin and 16 fF of route. The logic sits across from the middle of the three
+* D: a kit flip-flop's D pin (dpin) and 16 fF of route. The logic sits across from the middle of the three
 * slices, so the farthest D runs about 100 um of Metal2 (0.155 fF/um); DB runs beside it to an equal
 * load, since the latch's outputs load X and Y through their gates.
 vddl vddl 0 {vdd}
-xload q qn 0 d vddl vddl 0 sg13g2_dfrbp_1
+xload d vddl 0 dpin
 croute d 0 16f
-xloadb qb qbn 0 db vddl vddl 0 sg13g2_dfrbp_1
+xloadb db vddl 0 dpin
 crouteb db 0 16f
 
 * the gates and caltg's filter nodes start on the common mode, which the operating point needs at

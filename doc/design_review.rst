@@ -150,8 +150,8 @@ Findings
        in the core; the switches are 48 um PMOS; the input pairs are half as wide, which halves the
        kick at its source. cal prints cal.cm_shift_mv, the offset with the gates on the common mode
        less the offset in use, for every corner and seed.
-     - cal over 10 seeds a corner (signoff run of 2026-12-25, 23:57 UTC on the drawn core): cm_shift from
-       -0.72 to +0.48 mV at tt, -0.20 to +0.32 at ss_cold, -0.64 to +0.63 at ss_hot, -1.04 to
+     - cal over 10 seeds a corner (CI run of 2026-12-26, 01:13 UTC on the drawn core): cm_shift from
+       -0.72 to +0.48 mV at tt, -0.44 to +0.34 at ss_cold, -0.59 to +0.71 at ss_hot, -1.04 to
        +0.64 at ff_hot; residual_offset 39 of 40 within 2 mV (worst 2.04 mV, ff_hot seed 7,
        pending, see R25); kick 5.7 to 7.2 mV (stretch row, pending)
    * - R20
@@ -169,7 +169,7 @@ Findings
        cal_done ten cycles after CAL falls (78 cycles in all). thr starts its searches at cal_done
        and reads both histories at both outer thresholds; it prints the dip and what is left of
        it at cal_done.
-     - thr at every corner and reference (signoff run of 2026-12-25, 23:57 UTC): dip 1.5 to 9.0 mV at the
+     - thr at every corner and reference (CI run of 2026-12-26, 01:13 UTC): dip 1.5 to 9.0 mV at the
        first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 1.54
        mV at 50 mV, 1.81 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
    * - R22
@@ -185,10 +185,11 @@ Findings
      - D's load in tcq was a flip-flop pin and 5 fF, and the route to the logic lay outside the
        extraction.
      - high
-     - D and DB each carry a flip-flop pin and 16 fF, about 100 um of route from the slice to the
-       logic across from the middle slice; DB runs beside D to an equal pin, since unequal loads
+     - D and DB each carry a flip-flop's D pin (the two devices that D drives in the kit's
+       flip-flop) and 16 fF, about 100 um of route from the slice to the logic across from the
+       middle slice; DB runs beside D to an equal pin, since unequal loads
        put 10 mV of offset into the comparator (design failures).
-     - tcq at every corner (signoff run of 2026-12-25, 23:57 UTC): 492 ps at ss_cold on the extracted core,
+     - tcq at every corner (CI run of 2026-12-26, 01:13 UTC): 492 ps at ss_cold on the extracted core,
        over the 450 ps limit; clk_to_q pending
    * - R24
      - srlatch departs from the specification's NAND SR latch.
@@ -203,7 +204,7 @@ Findings
      - Not closed: a 6-bit trim cannot reach four sigma at ss_cold and keep a step at ff_hot that
        leaves room in the 2 mV residual (design failures, the trim and four sigma). Sigma, reach
        and step by corner are in the table below; the goal and residual_offset stay pending.
-     - trim and cal at every corner (signoff run of 2026-12-25, 23:57 UTC)
+     - trim and cal at every corner (CI run of 2026-12-26, 01:13 UTC)
    * - R26
      - Smaller points: the README had the half-step unit the wrong way round; doc/ and docs/; thr's
        operating point; the untrimmed offset read in 2 mV steps.
@@ -220,8 +221,8 @@ Findings
      - With the layout's wiring the precharge no longer cleared the nodes after a strong decision;
        X's and Y's precharge devices went from 4 to 6 um (design failures, the drawn core kept part
        of the last decision).
-     - cal after a 0 and after a 1 at ss_hot: 0.06 to 0.58 mV apart over 10 seeds (signoff run of
-       2026-12-25, 23:57 UTC)
+     - cal after a 0 and after a 1 at ss_hot: 0.14 to 0.66 mV apart over 10 seeds (CI run of
+       2026-12-26, 01:13 UTC)
    * - R28
      - At ss_cold a trial within about 0.3 to 0.45 mV of the threshold leaves the comparator
        undecided a whole period later. A search whose first trial (0 mV, where a calibrated
@@ -243,74 +244,75 @@ Findings
        and the three drift runs ran through with both; the cal run was tried at xtrtol 5 alone and
        at 7 with minbreak, and ran through each time.
      - recorded run make drift (40 cal runs, none stopped); the signoff run in CI
+   * - R30
+     - CI's run times summed to about 7,750 s with the extracted core in (CI run of 2026-12-26,
+       01:13 UTC), over the 7,200 s that two cores allow.
+     - medium
+     - Searches in place of sweeps were already in; the flip-flops that loaded D and DB are
+       replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
+       fifth (run times below).
+     - the run times below; each CI run prints its wall time
 
 Run times
 ---------
 
-Each bench's time for one run at tt, from the file times of the last sign-off run of 2026-12-25 on
-the schematic (one ngspice thread a run, eight runs at once on eight cores), against the plan's
-budget:
+The sum of one CI's run times must stay under 7,200 s, so that CI fits in 120 minutes on a machine
+with two cores. Each run's time is taken from its folder (the deck written to the last file), in
+the CI run of 2026-12-26, 01:13 UTC on a clean clone (eight runs at once on this machine's eight
+cores, nothing else running; 18 minutes of wall time for the whole of .ci/run):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - One run at tt
-     - Budget a run
-     - Over budget
-   * - tcq
-     - 8
-     - 4 s
-     - 30 s
-     -
-   * - kick
-     - 4
-     - 17 s
-     - 60 s
-     -
-   * - trim
-     - 4
-     - 51 s
-     - 60 s
-     -
+     - One run
+     - Sum
    * - cal
      - 40
-     - 84 to 99 s
-     - 60 s
-     - 1.4 to 1.7 times
+     - 74 to 95 s
+     - 3,388 s
    * - thr
      - 12
-     - 404 to 525 s
-     - 180 s
-     - 2.2 to 2.9 times
+     - 231 to 265 s
+     - 2,952 s
    * - pam4
      - 4
-     - 385 s
-     - 300 s
-     - 1.3 times
+     - 239 to 262 s
+     - 1,005 s
+   * - trim
+     - 4
+     - 33 to 37 s
+     - 140 s
+   * - kick
+     - 4
+     - 19 to 29 s
+     - 89 s
+   * - tcq
+     - 8
+     - 5 to 8 s
+     - 55 s
    * - noise
      - 4
-     - 2 s
-     - 20 s
+     - 6 to 8 s
+     - 26 s
+   * - pytest, rules, the core's sign-off, rtl, the faults
      -
-   * - rtl
-     - 1
-     - under 1 s
-     - 60 s
      -
+     - about 100 s
 
-The whole slicer holds 315 sg13_lv devices (105 a slice) besides the flip-flops that load D, so thr
-and pam4 cost about 2.4 s for every nanosecond simulated. The spec check of that run took 1323 s,
-with thr's windows narrowed to the allowance and 2 mV more about each target (from 9 mV), which cut
-its run time by a fifth. CI, run once on a clean clone with an empty HOME, took 23 minutes in all
-(pytest 47 s, the spec check 1356 s), within the 30 minutes aimed at.
+That is about 7,750 s, over the budget. Every slice's D and DB were then loaded by a kit flip-flop
+(34 devices each, six to a whole slicer), of which D reaches only two. They are now loaded by those
+two devices (dpin, spice/slice.spice): in paired runs on this machine a cal run went from 70 to 57
+s and a thr run from 220 to 176 s, with every figure the same to 0.001 mV and clock to D at ss_cold
+the same to 0.1 ps (492.36 and 492.27 ps). The sum comes to about 6,200 s by that ratio; the next
+CI run measures it (R30).
 
 Trim strength
 -------------
 
 Untrimmed offset sigma over 10 seeds (cal), and the trim's reach from mid-code to the nearer end and
-its step (trim), in the signoff run of 2026-12-25, 23:57 UTC on the drawn core:
+its step (trim), in the CI run of 2026-12-26, 01:13 UTC on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -331,10 +333,10 @@ its step (trim), in the signoff run of 2026-12-25, 23:57 UTC on the drawn core:
      - 0.50 mV
      - -1.8 mV
    * - ss_hot
-     - 4.90 mV
+     - 4.94 mV
      - 20.7 mV
      - 0.66 mV
-     - 1.2 mV
+     - 1.0 mV
    * - ff_hot
      - 4.87 mV
      - 36.2 mV

@@ -37,9 +37,9 @@ and signed off extracted; every bench of the slicer simulates that extracted cor
 | trimdrv | xschem/trimdrv.sch | trim drivers, TP from the code and TQ from its complement |
 | caltg | xschem/caltg.sch | 2:1 mux of 48 um PMOS at each gate (the pin, or the common mode while CAL is high), 150 ohm after each mux, 200 ohm ahead of each reference input |
 | clkbuf | xschem/clkbuf.sch | two skewed inverters |
-| slice | spice/slice.spice | caltg, trimdrv, clkbuf and core |
+| slice | spice/slice.spice | caltg, trimdrv, clkbuf and core; dpin, the load of a flip-flop's D pin |
 | ladder | xschem/ladder.sch | six rppd segments with 5 pF on each tap |
-| slicer | spice/slicer.spice | ladder and three slices; each D and DB loaded by a flip-flop pin and 16 fF of route |
+| slicer | spice/slicer.spice | ladder and three slices; each DB ends on a flip-flop's D pin (dpin) and 16 fF of route, as D does at the logic |
 | slicer_ctrl | rtl/slicer_ctrl.sv | start-up calibration, written for N comparators |
 
 Calibration runs the three comparators in parallel. Each trim bit is set MSB first, the decision in
@@ -51,18 +51,19 @@ from reset release.
 
 ## Results
 
-Every figure below comes from the signoff run of 2026-12-25, 23:57 UTC (`signoff run
-signoff/slicer.toml`, printed in doc/runs/signoff_slicer.txt; its verdict was SIGNOFF FAIL because
-clk_to_q and the fault tail_length, which cannot be caught while clk_to_q fails, were not yet on the
-pending list; both are now), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100
-C) and ff_hot (1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the
-other blocks as schematics. The core alone: `signoff run signoff/core.toml` of the same evening.
+Every figure below comes from the CI run of 2026-12-26, 01:13 UTC (`.ci/run` on a clean clone of
+commit bfd6004 with an empty HOME; its signoff part and signoff's table are in
+doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
+extracted (capacitance) in every slice and the other blocks as schematics. After that run the kit
+flip-flops that loaded D and DB gave way to the two devices of the flip-flop that D drives (design
+review, run times); in paired runs the figures stayed the same to 0.001 mV and 0.1 ps.
 
 | row | limit | figure | met |
 |---|---|---|---|
 | residual offset after calibration, 10 seeds a corner | 2 mV | 39 of 40 within 2 mV; 2.04 mV at ff_hot seed 7 | no, pending |
-| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.64 mV (ff_hot) | |
-| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.90, 4.87 mV | |
+| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.71 mV (worst at ff_hot) | |
+| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.94, 4.87 mV | |
 | trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.3, 15.6, 20.7, 36.2 mV | no at ss_cold (-1.77 mV), pending |
 | outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
 | outer threshold error, Vref 100 mV | 4 mV | 1.81 mV (ss_hot) | yes |
@@ -81,9 +82,8 @@ other blocks as schematics. The core alone: `signoff run signoff/core.toml` of t
 | core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
-signoff's notes call the stretch rows "measured on the schematic" although every slice in those runs
-holds the extracted core (each run's netlist, build/signoff/slicer/spec/*/cells.spice, has Magic's
-devices and capacitances); the figures above are the extracted core's.
+signoff marks the slicer's rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
+are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
