@@ -62,6 +62,12 @@ rtl-check: build/rtl/rtl_bench.vvp
 	  test $$status -eq 0 && grep -q '^failures = [0-9]' build/rtl/rtl_bench.log \
 	  && grep -q '^unknown_outputs = [0-9]' build/rtl/rtl_bench.log
 
+# the logic through the kit's stock OpenROAD flow in build/flow/, then its slack at the slow and
+# fast Liberty corners; a flow that stops or a missing report fails
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # the drawn core: KLayout places the kit's PCells, so it runs with the kit's technology folder
 .PHONY: layout
 layout: build/layout/core.gds
@@ -152,3 +158,28 @@ slicer-residuals: netlists rtl build/extracted/core.spice
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
 	{ echo "make slicer-residuals, $$(date -u +%F)"; cat build/runs/residuals_*/result.txt; } >doc/runs/slicer_residuals.txt
 	cat doc/runs/slicer_residuals.txt
+
+
+# the datasheet's curves, from the recorded runs in doc/runs/, and its area estimate, which KLayout
+# prints from the kit's PCells of every device and Yosys's mapping of the logic
+.PHONY: datasheet-plots
+datasheet-plots: doc/thr_error.png doc/tcq_overdrive.png build/datasheet/area.txt
+	cat build/datasheet/area.txt
+
+doc/thr_error.png: doc/plots/thr_error.py doc/runs/signoff_slicer.txt doc/runs/thr_corners.txt doc/runs/thr_seeds.txt
+	$(PYTHON) $^ $@
+
+doc/tcq_overdrive.png: doc/plots/tcq_overdrive.py doc/runs/tcq_overdrive.txt
+	$(PYTHON) $^ $@
+
+build/datasheet/area.txt: doc/plots/area.py $(NETLISTS) spice/core.spice rtl/slicer_ctrl.sv
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< >$@.partial
+	mv $@.partial $@
+
+# the model's records, too long for CI: residual statistics over 20000 parts a corner and symbol error
+# ratio against eye amplitude, from the parameter files that the model bench saved (doc/runs), with
+# their plots in doc/
+.PHONY: model-records
+model-records:
+	$(PYTHON) model/records.py doc $(foreach corner,tt ss_cold ss_hot ff_hot,doc/runs/model_parameters_$(corner).json)

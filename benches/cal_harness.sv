@@ -32,7 +32,7 @@ module cal_harness (
   logic [0:0] saturated;
 
   slicer_ctrl #(.N(1)) ctrl (
-    .clk(clk), .rst_n(rst_n), .d(d),
+    .clk(clk), .rst_n(rst_n), .recal(1'b0), .d(d),
     .cal(logic_cal), .h(logic_h), .code(logic_code), .cal_done(cal_done), .saturated(saturated)
   );
 

@@ -25,7 +25,7 @@ module residuals_harness (
   logic [2:0]  saturated;
 
   slicer_ctrl #(.N(3)) ctrl (
-    .clk(clk), .rst_n(rst_n), .d(d),
+    .clk(clk), .rst_n(rst_n), .recal(1'b0), .d(d),
     .cal(cal), .h(h), .code(code), .cal_done(cal_done), .saturated(saturated)
   );
 

@@ -21,18 +21,25 @@ module rtl_bench;
   localparam int BEYOND = 2;
   localparam int PATTERN = 3;
 
+  localparam int CODES = 1 << N;
+
   logic              clk = 1'b0;
   logic              rst_n = 1'b1;
+  logic              recal = 1'b0;
   logic [N-1:0]      d = '0;
   logic              cal;
   logic              h;
   logic [N*BITS-1:0] code;
   logic              cal_done;
   logic [N-1:0]      saturated;
+  logic [1:0]        symbol;
+  logic              symbol_valid;
+  logic              bubble;
 
   slicer_ctrl #(.N(N), .BITS(BITS), .VOTES(VOTES)) dut (
-    .clk(clk), .rst_n(rst_n), .d(d), .cal(cal), .h(h), .code(code),
-    .cal_done(cal_done), .saturated(saturated)
+    .clk(clk), .rst_n(rst_n), .recal(recal), .d(d), .cal(cal), .h(h), .code(code),
+    .cal_done(cal_done), .saturated(saturated), .symbol(symbol), .symbol_valid(symbol_valid),
+    .bubble(bubble)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -55,6 +62,10 @@ module rtl_bench;
   int   violations = 0;
   int   decisions = 0;
   int   flipped = 0;
+  int   symbols_checked = 0;
+  int   seen [CODES];
+  logic [N-1:0] decided_before = '0;
+  logic [2:0]   asked = '0;
 
   localparam int RESET_VALUES = 0;
   localparam int CODE_OUTSIDE_SEARCH = 1;
@@ -63,7 +74,10 @@ module rtl_bench;
   localparam int DONE_STATE = 4;
   localparam int DONE_FELL = 5;
   localparam int CHANGE_AFTER_DONE = 6;
-  localparam int CHECKS = 7;
+  localparam int REQUEST_VALUES = 7;
+  localparam int VALID_RULE = 8;
+  localparam int WRONG_SYMBOL = 9;
+  localparam int CHECKS = 10;
 
   function automatic string violation_name(int index);
     case (index)
@@ -74,6 +88,9 @@ module rtl_bench;
       DONE_STATE:          return "cal_done high with cal high or h low";
       DONE_FELL:           return "cal_done fell without a reset";
       CHANGE_AFTER_DONE:   return "an output changed after cal_done";
+      REQUEST_VALUES:      return "outputs not at their reset values two edges after a request";
+      VALID_RULE:          return "symbol_valid not high exactly while cal_done stayed high over an edge";
+      WRONG_SYMBOL:        return "a symbol or bubble flag that does not match the decisions";
       default:             return "unknown check";
     endcase
   endfunction
@@ -90,15 +107,38 @@ module rtl_bench;
     return below > 0 ? below - 1 : 0;
   endfunction
 
-  function automatic int unknown_bits(logic [N*BITS+N+2:0] outputs);
+  // {bubble, symbol} for the decisions d[2:0], Gray coded; a bubble keeps the count of ones
+  function automatic logic [2:0] expected_word(logic [N-1:0] decisions);
+    case (decisions)
+      3'b000:         return 3'b0_00;
+      3'b001:         return 3'b0_01;
+      3'b011:         return 3'b0_11;
+      3'b111:         return 3'b0_10;
+      3'b010, 3'b100: return 3'b1_01;
+      3'b101, 3'b110: return 3'b1_11;
+      default:        return 3'bxxx;
+    endcase
+  endfunction
+
+  function automatic int unknown_bits(logic [N*BITS+N+6:0] outputs);
     int count = 0;
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
     return count;
   endfunction
 
+  // a request restarts the search, so symbols may stay as they were
+  function automatic logic at_restart_values();
+    logic ok = cal === 1'b1 && h === 1'b0 && cal_done === 1'b0 && saturated === '0
+               && symbol_valid === 1'b0 && bubble === 1'b0;
+    for (int k = 0; k < N; k++)
+      ok = ok && code[k*BITS +: BITS] === BITS'(MIDDLE);
+    return ok;
+  endfunction
+
   function automatic logic at_reset_values();
-    logic ok = cal === 1'b1 && h === 1'b0 && cal_done === 1'b0 && saturated === '0;
+    logic ok = cal === 1'b1 && h === 1'b0 && cal_done === 1'b0 && saturated === '0
+               && symbol === '0 && symbol_valid === 1'b0 && bubble === 1'b0;
     for (int k = 0; k < N; k++)
       ok = ok && code[k*BITS +: BITS] === BITS'(MIDDLE);
     return ok;
@@ -115,6 +155,9 @@ module rtl_bench;
     logic              h_before;
     logic              cal_before;
     logic              done_before;
+    logic              restarting;
+    logic [N-1:0]      earlier;
+    logic [2:0]        word;
     logic [N-1:0]      decision;
     logic              in_flight;
     real               residual;
@@ -125,6 +168,11 @@ module rtl_bench;
     h_before = h;
     cal_before = cal;
     done_before = cal_done;
+    earlier = decided_before;
+    word = expected_word(earlier);
+    decided_before = d;
+    asked = {asked[1:0], recal === 1'b1};
+    restarting = asked[2];
     if (rst_n) edges_since_release++;
     else       edges_since_release = 0;
     for (int k = 0; k < N; k++) begin
@@ -154,9 +202,11 @@ module rtl_bench;
     end
 
     // monitors
-    if (reset_seen) unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated});
+    if (reset_seen) unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated, symbol, symbol_valid, bubble});
     if (rst_n !== 1'b1) begin
       if (!at_reset_values()) violations |= 1 << RESET_VALUES;
+    end else if (restarting) begin
+      if (!at_restart_values()) violations |= 1 << REQUEST_VALUES;
     end else begin
       if (code !== code_before && (h_before !== 1'b0 || cal_before !== 1'b1 || done_before !== 1'b0))
         violations |= 1 << CODE_OUTSIDE_SEARCH;
@@ -168,54 +218,54 @@ module rtl_bench;
         violations |= 1 << CHANGE_AFTER_DONE;
     end
 
+    // decoder: valid from the edge after cal_done rises, and each valid symbol is the one for the
+    // decisions captured at the edge before
+    if (rst_n === 1'b1 && reset_seen) begin
+      if (symbol_valid !== (done_before === 1'b1 && cal_done === 1'b1)) violations |= 1 << VALID_RULE;
+      if (symbol_valid === 1'b1) begin
+        if ({bubble, symbol} !== word) violations |= 1 << WRONG_SYMBOL;
+        seen[earlier]++;
+        symbols_checked++;
+      end else if (bubble !== 1'b0) begin
+        violations |= 1 << WRONG_SYMBOL;
+      end
+    end
+
     #(D_VALID - CLOCK_TO_OUTPUT);
     d = decision;
   end
 
   always @(negedge clk)
-    if (reset_seen) unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated});
+    if (reset_seen) unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated, symbol, symbol_valid, bubble});
 
   task automatic check_reset(input string name, input string when, inout int case_failures);
-    unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated});
+    unknown_outputs += unknown_bits({cal, h, code, cal_done, saturated, symbol, symbol_valid, bubble});
     if (!at_reset_values()) begin
       case_failures++;
       $display("%s: outputs not at reset values just after %s (no clock edge yet)", name, when);
     end
   endtask
 
-  // one calibration from a fresh reset; interrupt_after > 0 pulses the reset that many cycles in
-  task automatic calibrate(input string name, input int interrupt_after);
-    int   cycles = 0;
-    int   case_failures = 0;
+  // a request between two edges, held for the given number of edges; it returns once the
+  // synchronised request has gone, two edges after recal fell
+  localparam int SYNCHRONISER = 2;
+
+  task automatic request(input int edges);
+    #0.6;
+    recal = 1'b1;
+    repeat (edges) @(posedge clk);
+    #0.35;
+    recal = 1'b0;
+    repeat (SYNCHRONISER) @(posedge clk);
+    #(CLOCK_TO_OUTPUT);
+  endtask
+
+  // waits for cal_done, then checks the codes, the flags and the monitors
+  task automatic finish(input string name, input int cycles, inout int case_failures);
     int   value;
     int   expected;
     real  residual;
     logic ok;
-
-    violations = 0;
-    decisions = 0;
-    flipped = 0;
-    @(negedge clk);
-    #0.13;
-    rst_n = 1'b0;
-    reset_seen = 1'b1;
-    #0.05;
-    check_reset(name, "rst_n fell", case_failures);
-    repeat (3) @(posedge clk);
-    @(negedge clk);
-    #0.21;
-    rst_n = 1'b1;
-
-    // a reset pulse between two edges, in the middle of the search
-    if (interrupt_after > 0) begin
-      repeat (interrupt_after) @(posedge clk);
-      #0.6;
-      rst_n = 1'b0;
-      #0.05;
-      check_reset(name, "rst_n fell in the search", case_failures);
-      #0.2;
-      rst_n = 1'b1;
-    end
 
     while (cal_done !== 1'b1 && cycles < TIMEOUT) begin
       @(posedge clk);
@@ -227,7 +277,7 @@ module rtl_bench;
       $display("%s: cal_done did not rise within %0d cycles", name, TIMEOUT);
     end else if (cycles > LIMIT) begin
       case_failures++;
-      $display("%s: cal_done rose %0d cycles after the reset release, over %0d", name, cycles, LIMIT);
+      $display("%s: cal_done rose %0d cycles after the release, over %0d", name, cycles, LIMIT);
     end
     repeat (HOLD) @(posedge clk);
     #(CLOCK_TO_OUTPUT);
@@ -267,6 +317,11 @@ module rtl_bench;
       if (!ok) case_failures++;
     end
 
+    if (symbol_valid !== 1'b1) begin
+      case_failures++;
+      $display("%s: symbol_valid low %0d cycles after cal_done", name, HOLD);
+    end
+
     for (int i = 0; i < CHECKS; i++)
       if (violations[i]) begin
         case_failures++;
@@ -275,7 +330,65 @@ module rtl_bench;
     failures += case_failures;
     if (kind == NOISY)
       $display("%s: noise turned %0d of %0d decisions taken while cal was high", name, flipped, decisions);
-    $display("%s: cal_done %0d cycles after the reset release, %0d failed checks", name, cycles, case_failures);
+    $display("%s: cal_done %0d cycles after the release or the request's fall, %0d failed checks", name, cycles,
+             case_failures);
+  endtask
+
+  // one calibration from a fresh reset; interrupt_after > 0 pulses the reset that many cycles in,
+  // request_after > 0 raises recal that many cycles in, for request_edges edges
+  task automatic calibrate(input string name, input int interrupt_after, input int request_after = 0,
+                           input int request_edges = 1);
+    int case_failures = 0;
+
+    violations = 0;
+    decisions = 0;
+    flipped = 0;
+    @(negedge clk);
+    #0.13;
+    rst_n = 1'b0;
+    reset_seen = 1'b1;
+    #0.05;
+    check_reset(name, "rst_n fell", case_failures);
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    #0.21;
+    rst_n = 1'b1;
+
+    // a reset pulse between two edges, in the middle of the search
+    if (interrupt_after > 0) begin
+      repeat (interrupt_after) @(posedge clk);
+      #0.6;
+      rst_n = 1'b0;
+      #0.05;
+      check_reset(name, "rst_n fell in the search", case_failures);
+      #0.2;
+      rst_n = 1'b1;
+    end
+
+    if (request_after > 0) begin
+      repeat (request_after) @(posedge clk);
+      request(request_edges);
+      finish(name, SYNCHRONISER, case_failures);
+    end else begin
+      finish(name, 0, case_failures);
+    end
+  endtask
+
+  // a request while the slicer decodes: symbols turn invalid, and the search runs again from
+  // reset values against the offsets now set
+  task automatic recalibrate(input string name, input int request_edges);
+    int case_failures = 0;
+
+    violations = 0;
+    decisions = 0;
+    flipped = 0;
+    @(posedge clk);
+    if (symbol_valid !== 1'b1 || cal_done !== 1'b1) begin
+      case_failures++;
+      $display("%s: not decoding before the request", name);
+    end
+    request(request_edges);
+    finish(name, SYNCHRONISER, case_failures);
   endtask
 
   task automatic set_offsets(input real first, input real second, input real third);
@@ -289,6 +402,8 @@ module rtl_bench;
       pattern[k] = '0;
       slot[k] = 0;
     end
+    for (int value = 0; value < CODES; value++)
+      seen[value] = 0;
 
     // outputs are unknown until the first reset
     repeat (3) @(posedge clk);
@@ -357,6 +472,43 @@ module rtl_bench;
 
     set_offsets(-4.4, 11.0, 29.9);
     calibrate("reset late in search", 67);
+
+    // re-calibration requests in the search, one edge long and held
+    set_offsets(-21.5, 6.3, 0.9);
+    calibrate("request in search", 30, 30, 1);
+
+    set_offsets(14.2, -2.6, -33.0);
+    calibrate("held request late in search", 50, 60, 7);
+
+    // requests around the last bit's update, the fall of cal and the rise of cal_done
+    for (int cycle = 64; cycle <= 79; cycle++) begin
+      set_offsets(-9.0 + cycle / 10.0, 18.4, -27.7);
+      calibrate($sformatf("request at cycle %0d", cycle), 0, cycle, 1);
+    end
+
+    // requests while decoding, against new offsets
+    set_offsets(33.3, -12.1, 7.7);
+    recalibrate("request while decoding", 1);
+
+    set_offsets(-0.7, 25.9, -38.9);
+    recalibrate("held request while decoding", 20);
+
+    kind = BEYOND;
+    set_offsets(80.0, -80.0, 120.0);
+    recalibrate("request while decoding, beyond", 2);
+
+    kind = EXACT;
+    set_offsets(2.2, -3.3, 4.4);
+    recalibrate("request after saturation", 1);
+
+    // every decision code, bubbles included, decoded at least once
+    for (int value = 0; value < CODES; value++)
+      if (seen[value] == 0) begin
+        failures++;
+        $display("decoder: decisions %03b never decoded", value);
+      end
+    $display("decoder: %0d symbols checked, %0d with a bubble", symbols_checked,
+             seen[2] + seen[4] + seen[5] + seen[6]);
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -11,7 +11,7 @@ module slicer_harness (
   logic [6:0] prbs = 7'h7f;
 
   slicer_ctrl #(.N(3)) ctrl (
-    .clk(in[4]), .rst_n(in[3]), .d(in[2:0]),
+    .clk(in[4]), .rst_n(in[3]), .recal(1'b0), .d(in[2:0]),
     .cal(cal), .h(h), .code(code), .cal_done(cal_done), .saturated(saturated)
   );
 

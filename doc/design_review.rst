@@ -73,7 +73,7 @@ Findings
      - recorded run make drift (extracted core, 2026-12-26, ten seeds at tt's process, residual read
        in 0.16 mV steps): calibrated at -20 C and read at 100 C, worst 2.65 mV (seed 6); calibrated
        at 100 C and read at -20 C, worst 2.32 mV (seed 8); at their own temperature every seed ends
-       within 1.21 mV. A part that calibrates at one end of the range and works at the other can
+       within 1.20 mV. A part that calibrates at one end of the range and works at the other can
        therefore exceed the 2 mV residual: re-calibration on request comes with the next issue
    * - R9
      - The clock-to-D budget was optimistic, and no corner was slow and hot.

@@ -1,0 +1,531 @@
+gouda-slicer datasheet
+======================
+
+gouda-slicer is a self-calibrating PAM4 decision slicer for the receive path of an optical link, on
+IHP SG13G2 with sg13_lv devices. Three four-input StrongArm comparators, clocked at 1 GHz, decide
+at 0 and at plus and minus two-thirds of a reference amplitude Vref (50 to 200 mV differential
+peak). The thresholds are taken from an rppd ladder on the reference, so they follow Vref over a
+4:1 range. At power-up a SystemVerilog controller nulls each comparator's offset with a 6-bit
+MOS-capacitor trim on the comparator's internal nodes P and Q before the first symbol.
+
+The comparator core (StrongArm, the two trim arrays and the SR latch) is drawn and signed off
+extracted. The other analog blocks (caltg, trimdrv, clkbuf and the ladder) are transistor
+schematics that are not drawn yet, and the controller has not been through a place-and-route flow
+yet. Every transistor figure below was simulated with the drawn core extracted (capacitance only)
+and the other blocks as schematics, unless the row says otherwise.
+
+Block diagram
+-------------
+
+::
+
+    REFP -[50R]-+  ladder: 6 x rppd (about 500 ohm), 5 pF on each tap
+    REFN -[50R]-+  T5 = mid + Vref/3    T3 = mid    T1 = mid - Vref/3
+                        |                  |             |
+    INP -[50R]--+-------+------------------+-------------+------------------------
+    INN -[50R]--+   slice2: RFP=T5 RFN=T1 -> D2 (+2/3 Vref)    D = 1 when
+                |   slice1: RFP=RFN=T3    -> D1 (0)            V(INP)-V(INN) > V(RFP)-V(RFN)
+                |   slice0: RFP=T1 RFN=T5 -> D0 (-2/3 Vref)
+    CLK --------+   one slice:
+                      INP,INN,RFP,RFN -> caltg -> 150R -> gates; while CAL all four gates go to T3
+                      CLK -> clkbuf -> core: strongarm -X,Y-> srlatch -> D, DB
+                      P,Q <- trimcap x2 <- trimdrv <- C[5:0], H
+    slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0]
+
+Each slice holds caltg (a 2:1 PMOS mux at each comparator gate, then 150 ohm of rppd), trimdrv,
+clkbuf and the core. The 50-ohm resistors in the diagram are the sources of the testbenches, not
+part of the IP.
+
+Pins
+----
+
+The analog macro ``slicer`` (hand-written SPICE subcircuit):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal, ground
+   * - CLK
+     - input
+     - Sampling clock, rail to rail. The rising edge starts a decision, the low phase precharges.
+   * - INP, INN
+     - analog input
+     - Line, differential, common mode 0.75 V
+   * - REFP, REFN
+     - analog input
+     - Reference amplitude Vref, differential, common mode 0.75 V. They drive the ladder (about
+       2.9 kohm end to end). The two end segments are 50 ohm shorter than the others, so that a
+       50-ohm source on each pin leaves T5 - T1 at two-thirds of the source's open-circuit Vref.
+   * - CAL
+     - input
+     - High: all four gates of every comparator are connected to T3 and the line is cut off.
+       Driven by ``cal``.
+   * - H
+     - input
+     - Half-step trim unit on P, low during the search and high once the codes are final. Driven
+       by ``h``.
+   * - C2_5 to C2_0, C1_5 to C1_0, C0_5 to C0_0
+     - input
+     - Trim codes of slices 2, 1 and 0, MSB first. Driven by ``code[17:12]``, ``code[11:6]`` and
+       ``code[5:0]``.
+   * - D2, D1, D0
+     - output
+     - Decisions at +2/3 Vref, 0 and -2/3 Vref. D is 1 when V(INP) - V(INN) is above the
+       threshold. The results hold for one flip-flop D pin and 16 fF of route on each output.
+       The controller registers D on the next rising edge of CLK.
+
+The calibration controller ``slicer_ctrl`` (SystemVerilog, parameters N = 3, BITS = 6, VOTES = 8):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - CLK
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. The release is synchronised in two cycles.
+   * - d[2:0]
+     - input
+     - D2, D1, D0
+   * - cal
+     - output
+     - To CAL. High from reset until the last trim bit is decided.
+   * - h
+     - output
+     - To H
+   * - code[17:0]
+     - output
+     - Trim codes, comparator k on ``code[6k+5:6k]``. Each code is 32 in reset.
+   * - cal_done
+     - output
+     - High 78 cycles after the reset release, and high until the next reset
+   * - saturated[2:0]
+     - output
+     - Comparator k's final code is 0 or 63 (trim out of range). Valid from the end of the search.
+   * - *(reserved, to be filled)*
+     - output
+     - Decoder output: the symbol decoded from d[2:0]
+   * - *(reserved, to be filled)*
+     - output
+     - Code-error flag: the decisions form no valid thermometer code
+   * - *(reserved, to be filled)*
+     - input
+     - Re-calibration request
+   * - *(reserved, to be filled)*
+     - output
+     - Symbol valid: the decoder output holds a decided symbol
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 100
+     - C
+   * - Clock frequency
+     -
+     - 1
+     -
+     - GHz
+   * - Reference amplitude Vref, differential peak
+     - 50
+     -
+     - 200
+     - mV
+   * - Input and reference common mode
+     -
+     - 0.75
+     -
+     - V
+
+The results were simulated with a 50-ohm source on each input and reference pin, and CLK rail to
+rail with 50% duty and 50 ps edges behind 50 ohm. The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 100 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 100 C
+     - best case
+
+Calibration
+-----------
+
+Calibration starts at the release of rst_n and runs the three comparators in parallel. While CAL is
+high, every comparator sees its four gates on T3, so the search nulls the comparator's own offset
+and not its threshold, and the line may carry data. Each trim bit is decided MSB first by a majority
+of eight decisions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+   * - Reset release synchronised; CAL high, H low, codes at 32
+     - 2
+   * - Per bit, six bits: set the trial bit, discard the decision in flight, count eight decisions,
+       register the majority (a tie of four clears the bit), keep or clear the bit
+     - 6 x 11 = 66
+   * - CAL falls and H rises; the ladder's taps recover from the reference gates' charge
+     - 10
+   * - cal_done rises
+     - 78 in all
+
+The search runs with H low, so that it rounds, and H then adds half a step. A final code of 0 or 63
+raises ``saturated``. The decisions are valid from cal_done on. Calibration holds at the temperature
+at which it ran (see the drift row below); re-calibration on request is reserved in the pin table.
+
+Results
+-------
+
+The runs that made the figures:
+
+- The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, started 2026-12-25, 23:57
+  UTC. Its verdict was SIGNOFF FAIL, because clk_to_q and the planted fault tail_length, which
+  cannot be caught while clk_to_q fails, were not yet on the pending list. Both are listed now.
+- The core's own sign-off run, ``signoff run signoff/core.toml``, started 2026-12-26, 01:47 UTC,
+  verdict SIGNOFF OPEN (core_clk_to_q on the pending list).
+- The recorded runs ``make thr-seeds``, ``make crossings`` and ``make drift`` (2026-12-26),
+  ``make slicer-residuals`` (2026-12-25), and the runs of thr at the four corners (2026-12-26,
+  01:52 UTC) and of tcq against overdrive (2026-12-26, 01:44 UTC). Their commands and figures are
+  kept in doc/runs.
+
+The sign-off printout calls the stretch rows and the untrimmed-offset and trim rows "measured on
+the schematic", but every slice in that run held the extracted core, so these figures are the
+extracted core's. Open rows stand on the pending list of the sign-off configuration with their best
+figure. Source *extracted* means transistors with the drawn core extracted and the other blocks as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 16 12 10 14 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Run
+     - Met
+   * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
+     - 2 mV
+     - 2.04 mV (39 of 40 within 2 mV)
+     - ff_hot, seed 7
+     - extracted
+     - slicer sign-off
+     - open
+   * - Untrimmed offset, sigma of 10 seeds
+     - printed
+     - 4.90 mV (4.57, 4.34, 4.90, 4.87)
+     - ss_hot (tt, ss_cold, ss_hot, ff_hot)
+     - extracted
+     - slicer sign-off
+     -
+   * - Trim reach from mid-code to the nearer end
+     - 4 sigma (goal)
+     - 15.6 mV, 1.77 mV short of four sigma
+     - ss_cold
+     - extracted
+     - slicer sign-off
+     - open
+   * - Offset on the common mode less offset in use (cal.cm_shift_mv)
+     - printed
+     - -1.04 to +0.64 mV
+     - ff_hot
+     - extracted
+     - slicer sign-off
+     -
+   * - Outer threshold error, Vref 50 mV
+     - 3 mV
+     - 1.54 mV
+     - ss_hot
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Outer threshold error, Vref 100 mV
+     - 4 mV
+     - 1.81 mV
+     - ss_hot
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Outer threshold error, Vref 200 mV
+     - 6 mV
+     - 2.82 mV
+     - ss_cold
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Outer threshold error, Vref 200 mV, 10 seeds at ss_cold and at ff_hot
+     - 6 mV
+     - 5.01 mV (4.89 mV at ss_cold, seed 7)
+     - ff_hot, seed 7
+     - extracted
+     - make thr-seeds
+     - yes
+   * - Clock to D, 5 mV overdrive, 1 GHz, worse edge
+     - 450 ps
+     - 492 ps (302 ps at tt)
+     - ss_cold
+     - extracted
+     - slicer sign-off
+     - open
+   * - Clock to D, 5 mV, 2 GHz (stretch)
+     - 225 ps
+     - no decision within the 250 ps clock-high phase (216 ps at ff_hot, 299 ps at tt)
+     - ss_cold, ss_hot
+     - extracted
+     - slicer sign-off
+     - no
+   * - Kickback at the input, top PAM4 level, behind 50 ohm (stretch)
+     - 5 mV
+     - 7.15 mV (5.73 mV at best)
+     - ss_cold
+     - extracted
+     - slicer sign-off
+     - no
+   * - PAM4 symbol errors, 64 symbols after calibration, 200 mVppd, Vref 100 mV
+     - 0
+     - 0
+     - every corner
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Cycles from reset release to cal_done
+     - 100
+     - 78
+     - every corner
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Power, 1 GHz, decoding, the slicer's VDD (the logic is not included)
+     - 2 mW
+     - 1.94 mW
+     - tt
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Input-referred noise, an estimate from .noise
+     - 1.5 mV rms
+     - 0.89 mV
+     - ff_hot
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Controller bench: failed checks, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - none (Icarus)
+     - RTL
+     - slicer sign-off
+     - yes
+   * - Core alone: clock edge at CK to D, 5 mV (the project's own row: 450 ps less the clock
+       buffer's 80 ps)
+     - 370 ps
+     - 442 ps (198 ps at best)
+     - ss_cold
+     - extracted core
+     - core sign-off
+     - open
+   * - Core alone: DRC, LVS
+     - clean, match
+     - no violation; 45 devices and 22 ports match
+     - none
+     - layout
+     - core sign-off
+     - yes
+   * - Shortest benches at the crossings of the ranges: clock to D, threshold at 100 mV, noise,
+       trim reach
+     - 450 ps, 4 mV, 1.5 mV, none
+     - 492 ps (slow, cold, typical passives); 1.82 mV (fast, 1.08 V, hot); 0.93 mV (fast, hot,
+       worst-case passives); 15.4 mV (slow, cold, typical passives)
+     - crossings
+     - extracted
+     - make crossings
+     - clock to D no, others yes
+   * - Residual after calibrating at one temperature end and reading at the other, 10 seeds, tt
+       process
+     - printed
+     - 2.65 mV (calibrated at -20 C, read at 100 C); 2.32 mV the other way; 1.20 mV at the
+       calibration temperature
+     - tt process, seeds 6 and 8
+     - extracted
+     - make drift
+     -
+   * - Residuals of the three slices in the whole slicer, 10 seeds
+     - 2 mV
+     - 1.51 mV
+     - tt, seed 10
+     - schematic core
+     - make slicer-residuals
+     - yes
+   * - Model threshold positions against the transistors
+     - 1.5 mV
+     - not yet measured
+     -
+     - model
+     -
+     - open
+   * - Calibration residual statistics
+     - printed
+     - not yet measured
+     -
+     - model
+     -
+     -
+   * - Symbol error ratio against eye amplitude
+     - printed
+     - not yet measured
+     -
+     - model
+     -
+     -
+   * - Controller in the kit's OpenROAD flow: route violations, setup slack, hold slack (slow and
+       fast Liberty corners, 5% derate)
+     - 0, 0 ns, 0 ns
+     - not yet measured
+     -
+     - flow
+     -
+     - open
+
+The slicer-residuals run predates the drawn core and used the schematic core with the simulator
+tolerance of that day (xtrtol 7), so its figure is older than the circuit signed off above.
+
+Curves
+------
+
+Each figure is written by a script in doc/plots (``make datasheet-plots``) from the records named in
+its title.
+
+.. figure:: thr_error.png
+
+   Outer threshold error against reference amplitude at the four corners, no mismatch, and over ten
+   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26). The slicer sign-off
+   run of 2026-12-25, 23:57 UTC prints only the worst corner and the range at each reference, so the
+   twelve corner points come from a recorded run of the same bench at the same corners (2026-12-26,
+   01:52 UTC), which the script checks against the sign-off run's worst and least figures.
+   Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
+
+.. figure:: tcq_overdrive.png
+
+   Clock to D against overdrive, one slice with the drawn core extracted, trim held at mid-code
+   (code 31, H high) and not calibrated, at tt and ss_cold (run of tcq against overdrive,
+   2026-12-26, 01:44 UTC). The overdrive is taken from 0 V. At tt the comparator's own threshold at
+   mid-code lies above +1 mV, so at 1 mV D never toggled and no delay is plotted. Script:
+   doc/plots/tcq_overdrive.py.
+
+.. figure:: core_layout.png
+
+   The drawn core (StrongArm, the trim arrays on P and Q and the SR latch), 1397.8 um2, as drawn by
+   its KLayout script.
+
+*Residual distribution after calibration (model): figure slot, not yet plotted. The Python model
+that gives it is not built yet.*
+
+*Symbol error ratio against eye amplitude (model): figure slot, not yet plotted. The Python model
+that gives it is not built yet.*
+
+Area
+----
+
+The drawn core's area is the core sign-off run's (core.area_um2 = 1397.8 um2). The rest of the
+slicer is not drawn, so its area is an estimate, printed by doc/plots/area.py (``make
+datasheet-plots``). Each device of caltg, trimdrv, clkbuf and the ladder is taken as the bounding
+box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn core is 7.09 times
+the sum of its own devices' boxes (197.1 um2), so the same ratio gives the area that the blocks
+would take if drawn like the core. The ladder's three 5 pF MIM capacitors are taken at their PCell's
+size in both columns. The logic is the cell area of the current slicer_ctrl as mapped by Yosys onto
+the kit's standard cells (3796 um2, 51 flip-flops) plus the three flip-flops that end DB at the
+logic's edge (158 um2), at an assumed 70% placement utilisation. It does not yet hold the decoder,
+the code-error flag or re-calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Floor (device boxes)
+     - Estimate (at the core's ratio)
+   * - core, drawn
+     - 3
+     - 4193 um2
+     - 4193 um2
+   * - caltg
+     - 3
+     - 1303 um2
+     - 9237 um2
+   * - trimdrv
+     - 3
+     - 207 um2
+     - 1471 um2
+   * - clkbuf
+     - 3
+     - 108 um2
+     - 762 um2
+   * - ladder, rppd
+     - 1
+     - 221 um2
+     - 1567 um2
+   * - ladder, 3 x 5 pF cmim
+     - 1
+     - 10408 um2
+     - 10408 um2
+   * - slicer_ctrl, an estimate
+     - 1
+     - 5648 um2
+     - 5648 um2
+   * - slicer, an estimate
+     -
+     - 0.022 mm2
+     - 0.033 mm2
+
+The ladder's capacitors take about a third of the estimate and the three caltg muxes, with their
+48 um switches, the next largest share.

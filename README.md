@@ -25,7 +25,7 @@ and signed off extracted; every bench of the slicer simulates that extracted cor
                    INP,INN,RFP,RFN -> caltg -> 150R -> gates; while CAL all four gates go to T3
                    CLK -> clkbuf -> core: strongarm -X,Y-> srlatch -> D, DB
                    P,Q <- trimcap x2 <- trimdrv <- C[5:0], H
- slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, codes[17:0], cal_done, saturated[2:0]
+ slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0]
 ```
 
 | block | file | what it is |

@@ -120,7 +120,7 @@ switched off (the kit's mm_ok) the difference stayed within one step. The cause 
 switches: each gate's kickback, 60 to 80 mV deep, flowed through a switch whose resistance differs
 by about 1.5% from its neighbour's, mostly from the 2 nm length mismatch of a 0.13 um device, and
 the use and calibration paths use different switches. Gate capacitors alone halved the difference.
-Each gate now sits behind the same 150-ohm rppd after its mux, with a 150 fF MOS capacitor on the
+Each gate now sits behind the same 150-ohm rppd after its mux, with a MOS capacitor (75 fF as drawn) on the
 gate in the core, and the switches are 48 um PMOS (their resistance mismatch scales as 1/W). The
 difference then stayed within one step over eight seeds at tt.
 
