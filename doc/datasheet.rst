@@ -113,18 +113,22 @@ The calibration controller ``slicer_ctrl`` (SystemVerilog, parameters N = 3, BIT
    * - saturated[2:0]
      - output
      - Comparator k's final code is 0 or 63 (trim out of range). Valid from the end of the search.
-   * - *(reserved, to be filled)*
+   * - symbol[1:0]
      - output
-     - Decoder output: the symbol decoded from d[2:0]
-   * - *(reserved, to be filled)*
+     - The decoded level, registered: the count of comparators that decided 1, in Gray code
+       (levels 0, 1, 2, 3 as 00, 01, 11, 10)
+   * - bubble
      - output
-     - Code-error flag: the decisions form no valid thermometer code
-   * - *(reserved, to be filled)*
+     - The decisions form no thermometer code (not 000, 001, 011 or 111); symbol then still
+       carries the count of ones
+   * - recal
      - input
-     - Re-calibration request
-   * - *(reserved, to be filled)*
+     - Re-calibration request, synchronised in two cycles: while it is high the search is held at
+       its reset values and cal_done and symbol_valid are low; the search starts again when it
+       falls
+   * - symbol_valid
      - output
-     - Symbol valid: the decoder output holds a decided symbol
+     - symbol holds a decided level: high from the edge after cal_done rises, low from a request
 
 Operating conditions
 --------------------
@@ -220,26 +224,27 @@ of eight decisions:
 
 The search runs with H low, so that it rounds, and H then adds half a step. A final code of 0 or 63
 raises ``saturated``. The decisions are valid from cal_done on. Calibration holds at the temperature
-at which it ran (see the drift row below); re-calibration on request is reserved in the pin table.
+at which it ran (see the drift row below); re-calibration on request (recal) runs the whole search again, and cal_done rises 78 cycles after the request falls.
 
 Results
 -------
 
 The runs that made the figures:
 
-- The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, started 2026-12-25, 23:57
-  UTC. Its verdict was SIGNOFF FAIL, because clk_to_q and the planted fault tail_length, which
-  cannot be caught while clk_to_q fails, were not yet on the pending list. Both are listed now.
+- The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
+  2026-12-26, 02:31 UTC on a clean clone (commit 99271da), verdict SIGNOFF OPEN; its signoff part
+  and table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, started 2026-12-26, 01:47 UTC,
   verdict SIGNOFF OPEN (core_clk_to_q on the pending list).
 - The recorded runs ``make thr-seeds``, ``make crossings`` and ``make drift`` (2026-12-26),
-  ``make slicer-residuals`` (2026-12-25), and the runs of thr at the four corners (2026-12-26,
-  01:52 UTC) and of tcq against overdrive (2026-12-26, 01:44 UTC). Their commands and figures are
-  kept in doc/runs.
+  ``make slicer-residuals`` (2026-12-26), and the runs of thr at the four corners (2026-12-26,
+  02:55 UTC) and of tcq against overdrive (2026-12-26, 01:44 UTC). Their commands and figures are
+  kept in doc/runs. The recorded runs other than slicer-residuals and the thr corner runs, and
+  the tcq runs against overdrive, were made while kit flip-flops still loaded D and DB; the paired
+  runs of the design review (run times) moved no figure by more than 0.001 mV or 0.1 ps.
 
-The sign-off printout calls the stretch rows and the untrimmed-offset and trim rows "measured on
-the schematic", but every slice in that run held the extracted core, so these figures are the
-extracted core's. Open rows stand on the pending list of the sign-off configuration with their best
+The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
+are not drawn; every slice in those runs holds the extracted core. Open rows stand on the pending list of the sign-off configuration with their best
 figure. Source *extracted* means transistors with the drawn core extracted and the other blocks as
 schematics.
 
@@ -256,29 +261,29 @@ schematics.
      - Met
    * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
      - 2 mV
-     - 2.04 mV (39 of 40 within 2 mV)
-     - ff_hot, seed 7
+     - 1.32 mV (40 of 40 within 2 mV)
+     - ff_hot, seed 10
      - extracted
      - slicer sign-off
-     - open
+     - yes
    * - Untrimmed offset, sigma of 10 seeds
      - printed
-     - 4.90 mV (4.57, 4.34, 4.90, 4.87)
+     - 4.94 mV (4.57, 4.34, 4.94, 4.87)
      - ss_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
    * - Trim reach from mid-code to the nearer end
      - 4 sigma (goal)
-     - 15.6 mV, 1.77 mV short of four sigma
+     - 15.4 mV, 1.97 mV short of four sigma
      - ss_cold
      - extracted
      - slicer sign-off
      - open
    * - Offset on the common mode less offset in use (cal.cm_shift_mv)
      - printed
-     - -1.04 to +0.64 mV
-     - ff_hot
+     - -0.96 to +0.71 mV
+     - ff_hot, ss_hot
      - extracted
      - slicer sign-off
      -
@@ -319,7 +324,7 @@ schematics.
      - open
    * - Clock to D, 5 mV, 2 GHz (stretch)
      - 225 ps
-     - no decision within the 250 ps clock-high phase (216 ps at ff_hot, 299 ps at tt)
+     - no decision within the 250 ps clock-high phase (216 ps at ff_hot)
      - ss_cold, ss_hot
      - extracted
      - slicer sign-off
@@ -347,7 +352,7 @@ schematics.
      - yes
    * - Power, 1 GHz, decoding, the slicer's VDD (the logic is not included)
      - 2 mW
-     - 1.94 mW
+     - 1.93 mW
      - tt
      - extracted
      - slicer sign-off
@@ -399,45 +404,46 @@ schematics.
      - extracted
      - make drift
      -
-   * - Residuals of the three slices in the whole slicer, 10 seeds
+   * - Residuals of the three slices in the whole slicer, 10 seeds at tt and at ss_cold
      - 2 mV
-     - 1.51 mV
-     - tt, seed 10
-     - schematic core
+     - 1.28 mV (18 of 20 runs; tt seeds 5 and 9 stopped with "timestep too small")
+     - tt, seed 2
+     - extracted
      - make slicer-residuals
-     - yes
-   * - Model threshold positions against the transistors
+     - yes, 54 of 54 slices read
+   * - Model threshold positions against the transistors (model against transistors at the
+       model's codes, worst of the three comparators)
      - 1.5 mV
-     - not yet measured
-     -
-     - model
-     -
-     - open
-   * - Calibration residual statistics
+     - 0.36 mV (0.10 mV at best)
+     - ss_hot
+     - model and extracted
+     - slicer sign-off
+     - yes
+   * - Calibration residual over 20000 parts a corner (the model's)
      - printed
-     - not yet measured
-     -
+     - sigma 0.26 to 0.51 mV, worst 2.78 mV (13 of 20000 saturated at ss_cold)
+     - ss_cold
      - model
+     - make model-records
      -
-     -
-   * - Symbol error ratio against eye amplitude
+   * - Eye amplitude for a symbol error ratio below 1e-12 (the model's)
      - printed
-     - not yet measured
-     -
+     - 21.2 mV (11.8 mV at ss_cold)
+     - ff_hot
      - model
-     -
+     - make model-records
      -
    * - Controller in the kit's OpenROAD flow: route violations, setup slack, hold slack (slow and
        fast Liberty corners, 5% derate)
      - 0, 0 ns, 0 ns
-     - not yet measured
-     -
+     - 0; -0.056 ns; +0.123 ns
+     - slow Liberty corner (setup)
      - flow
-     -
-     - open
+     - slicer sign-off
+     - route and hold yes, setup open
 
-The slicer-residuals run predates the drawn core and used the schematic core with the simulator
-tolerance of that day (xtrtol 7), so its figure is older than the circuit signed off above.
+Two of the twenty whole-slicer runs of make slicer-residuals stopped on a collapsed timestep and
+gave no figure; they stand in doc/runs as failures.
 
 Curves
 ------
@@ -449,9 +455,9 @@ its title.
 
    Outer threshold error against reference amplitude at the four corners, no mismatch, and over ten
    mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26). The slicer sign-off
-   run of 2026-12-25, 23:57 UTC prints only the worst corner and the range at each reference, so the
+   run prints only the worst corner and the range at each reference, so the
    twelve corner points come from a recorded run of the same bench at the same corners (2026-12-26,
-   01:52 UTC), which the script checks against the sign-off run's worst and least figures.
+   02:55 UTC), which the script checks against the sign-off run's worst and least figures.
    Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
 
 .. figure:: tcq_overdrive.png
@@ -467,11 +473,16 @@ its title.
    The drawn core (StrongArm, the trim arrays on P and Q and the SR latch), 1397.8 um2, as drawn by
    its KLayout script.
 
-*Residual distribution after calibration (model): figure slot, not yet plotted. The Python model
-that gives it is not built yet.*
+.. figure:: model_residuals.png
 
-*Symbol error ratio against eye amplitude (model): figure slot, not yet plotted. The Python model
-that gives it is not built yet.*
+   Residual offset after calibration over 20000 parts a corner, the model's, with the parameters
+   that the model bench measured on the transistors at each corner and the untrimmed sigma of the
+   sign-off run (make model-records; doc/runs/model_records.txt). Script: model/records.py.
+
+.. figure:: model_ser.png
+
+   Symbol error ratio against eye amplitude, the model's, from the residual statistics and the
+   input-referred noise of each corner (make model-records). Script: model/records.py.
 
 Area
 ----
@@ -483,9 +494,9 @@ box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn
 the sum of its own devices' boxes (197.1 um2), so the same ratio gives the area that the blocks
 would take if drawn like the core. The ladder's three 5 pF MIM capacitors are taken at their PCell's
 size in both columns. The logic is the cell area of the current slicer_ctrl as mapped by Yosys onto
-the kit's standard cells (3796 um2, 51 flip-flops) plus the three flip-flops that end DB at the
-logic's edge (158 um2), at an assumed 70% placement utilisation. It does not yet hold the decoder,
-the code-error flag or re-calibration.
+the kit's standard cells (6125 um2, with the decoder, the bubble flag and re-calibration) plus
+three flip-flops' area for the ends of DB at the logic's edge (158 um2), at an assumed 70% placement
+utilisation (make datasheet-plots, 2026-12-26 02:31 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -520,12 +531,12 @@ the code-error flag or re-calibration.
      - 10408 um2
    * - slicer_ctrl, an estimate
      - 1
-     - 5648 um2
-     - 5648 um2
+     - 8975 um2
+     - 8975 um2
    * - slicer, an estimate
      -
-     - 0.022 mm2
-     - 0.033 mm2
+     - 0.025 mm2
+     - 0.037 mm2
 
-The ladder's capacitors take about a third of the estimate and the three caltg muxes, with their
+The ladder's capacitors take more than a quarter of the estimate and the three caltg muxes, with their
 48 um switches, the next largest share.

@@ -152,16 +152,20 @@ Findings
        less the offset in use, for every corner and seed.
      - cal over 10 seeds a corner (CI run of 2026-12-26, 01:13 UTC on the drawn core): cm_shift from
        -0.72 to +0.48 mV at tt, -0.44 to +0.34 at ss_cold, -0.59 to +0.71 at ss_hot, -1.04 to
-       +0.64 at ff_hot; residual_offset 39 of 40 within 2 mV (worst 2.04 mV, ff_hot seed 7,
-       pending, see R25); kick 5.7 to 7.2 mV (stretch row, pending)
+       +0.64 at ff_hot; residual_offset 39 of 40 within 2 mV (worst 2.04 mV, ff_hot seed 7). With
+       D's loads as dpin (R30), the CI run of 2026-12-26, 02:31 UTC: 40 of 40 within 2 mV, worst
+       1.32 mV (ff_hot seed 10), cm_shift -0.96 to +0.71 mV; kick 5.7 to 7.2 mV (stretch row,
+       pending)
    * - R20
      - The cal bench's source impedances were not the slicer's.
      - high
      - cal now has the ladder on a 50-ohm reference source, T3 on VCMP and VCMN with the seeded
        noise in series ahead of VCMP, and the line behind 50 ohm. CI's cal holds one slice, so the
        line's loading by the other two slices is only in the recorded run of the whole slicer.
-     - cal at every corner and seed; recorded run make slicer-residuals (the whole slicer, every
-       slice's residual, 10 seeds at tt and ss_cold)
+     - cal at every corner and seed; recorded run make slicer-residuals (the whole slicer on the
+       extracted core, every slice's residual after a 0 and after a 1, 10 seeds at tt and ss_cold,
+       2026-12-26): 18 of 20 runs gave figures, all 54 slice residuals within 2 mV, worst 1.28 mV
+       (tt seed 2); tt seeds 5 and 9 stopped with "timestep too small" (R29)
    * - R21
      - The outer taps are pulled in when CAL falls, and thr started too late to see it.
      - high
@@ -169,7 +173,7 @@ Findings
        cal_done ten cycles after CAL falls (78 cycles in all). thr starts its searches at cal_done
        and reads both histories at both outer thresholds; it prints the dip and what is left of
        it at cal_done.
-     - thr at every corner and reference (CI run of 2026-12-26, 01:13 UTC): dip 1.5 to 9.0 mV at the
+     - thr at every corner and reference (CI run of 2026-12-26, 02:31 UTC): dip 1.5 to 9.0 mV at the
        first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 1.54
        mV at 50 mV, 1.81 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
    * - R22
@@ -189,7 +193,7 @@ Findings
        flip-flop) and 16 fF, about 100 um of route from the slice to the logic across from the
        middle slice; DB runs beside D to an equal pin, since unequal loads
        put 10 mV of offset into the comparator (design failures).
-     - tcq at every corner (CI run of 2026-12-26, 01:13 UTC): 492 ps at ss_cold on the extracted core,
+     - tcq at every corner (CI run of 2026-12-26, 02:31 UTC): 492 ps at ss_cold on the extracted core,
        over the 450 ps limit; clk_to_q pending
    * - R24
      - srlatch departs from the specification's NAND SR latch.
@@ -204,7 +208,7 @@ Findings
      - Not closed: a 6-bit trim cannot reach four sigma at ss_cold and keep a step at ff_hot that
        leaves room in the 2 mV residual (design failures, the trim and four sigma). Sigma, reach
        and step by corner are in the table below; the goal and residual_offset stay pending.
-     - trim and cal at every corner (CI run of 2026-12-26, 01:13 UTC)
+     - trim and cal at every corner (CI run of 2026-12-26, 02:31 UTC)
    * - R26
      - Smaller points: the README had the half-step unit the wrong way round; doc/ and docs/; thr's
        operating point; the untrimmed offset read in 2 mV steps.
@@ -221,8 +225,8 @@ Findings
      - With the layout's wiring the precharge no longer cleared the nodes after a strong decision;
        X's and Y's precharge devices went from 4 to 6 um (design failures, the drawn core kept part
        of the last decision).
-     - cal after a 0 and after a 1 at ss_hot: 0.14 to 0.66 mV apart over 10 seeds (CI run of
-       2026-12-26, 01:13 UTC)
+     - cal after a 0 and after a 1 at ss_hot: 0.34 to 0.66 mV apart over 10 seeds (CI run of
+       2026-12-26, 02:31 UTC)
    * - R28
      - At ss_cold a trial within about 0.3 to 0.45 mV of the threshold leaves the comparator
        undecided a whole period later. A search whose first trial (0 mV, where a calibrated
@@ -243,7 +247,9 @@ Findings
        configurations use xtrtol 5 with minbreak 0.1 ps, which merges such breakpoints. The thr run
        and the three drift runs ran through with both; the cal run was tried at xtrtol 5 alone and
        at 7 with minbreak, and ran through each time.
-     - recorded run make drift (40 cal runs, none stopped); the signoff run in CI
+     - recorded run make drift (40 cal runs, none stopped); the signoff runs in CI (none stopped
+       in two runs of 72 simulations); but two of the 20 whole-slicer runs of make
+       slicer-residuals (tt, seeds 5 and 9) still stopped the same way, so the cause is not closed
    * - R30
      - CI's run times summed to about 7,750 s with the extracted core in (CI run of 2026-12-26,
        01:13 UTC), over the 7,200 s that two cores allow.
@@ -251,7 +257,7 @@ Findings
      - Searches in place of sweeps were already in; the flip-flops that loaded D and DB are
        replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
        fifth (run times below).
-     - the run times below; each CI run prints its wall time
+     - the run times below: about 7,100 s in the CI run of 2026-12-26, 02:31 UTC
 
 Run times
 ---------
@@ -304,15 +310,22 @@ cores, nothing else running; 18 minutes of wall time for the whole of .ci/run):
 That is about 7,750 s, over the budget. Every slice's D and DB were then loaded by a kit flip-flop
 (34 devices each, six to a whole slicer), of which D reaches only two. They are now loaded by those
 two devices (dpin, spice/slice.spice): in paired runs on this machine a cal run went from 70 to 57
-s and a thr run from 220 to 176 s, with every figure the same to 0.001 mV and clock to D at ss_cold
-the same to 0.1 ps (492.36 and 492.27 ps). The sum comes to about 6,200 s by that ratio; the next
-CI run measures it (R30).
+s and a thr run from 220 to 176 s, with clock to D at ss_cold the same to 0.1 ps (492.36 and 492.27
+ps) and the searches' figures the same to 0.001 mV.
+
+The CI run of 2026-12-26, 02:31 UTC (18 minutes of wall time) then held the model and the flow as
+well. Its run times, taken the same way: cal 40 x 69 to 95 s (3,150 s), thr 12 x 188 to 215 s
+(2,395 s), pam4 4 x 176 to 189 s (726 s), trim 114 s, kick 72 s, tcq 36 s, noise 23 s, the model
+4 x 39 to 51 s (176 s), the flow 135 s; with the planted faults (about 230 s of simulation) and
+pytest (about 60 s), about 7,100 s. Its first quarter of an hour shared the machine with five
+recorded runs at lower priority, so the cal figures are high by some amount that was not measured.
+The sum is under the 7,200 s budget, with little room.
 
 Trim strength
 -------------
 
 Untrimmed offset sigma over 10 seeds (cal), and the trim's reach from mid-code to the nearer end and
-its step (trim), in the CI run of 2026-12-26, 01:13 UTC on the drawn core:
+its step (trim), in the CI run of 2026-12-26, 02:31 UTC on the drawn core:
 
 .. list-table::
    :header-rows: 1
@@ -324,14 +337,14 @@ its step (trim), in the CI run of 2026-12-26, 01:13 UTC on the drawn core:
      - Half range less four sigma
    * - tt
      - 4.57 mV
-     - 25.3 mV
-     - 0.80 mV
-     - 7.0 mV
+     - 25.4 mV
+     - 0.81 mV
+     - 7.1 mV
    * - ss_cold
      - 4.34 mV
-     - 15.6 mV
-     - 0.50 mV
-     - -1.8 mV
+     - 15.4 mV
+     - 0.49 mV
+     - -2.0 mV
    * - ss_hot
      - 4.94 mV
      - 20.7 mV
@@ -343,5 +356,6 @@ its step (trim), in the CI run of 2026-12-26, 01:13 UTC on the drawn core:
      - 1.15 mV
      - 16.7 mV
 
-The goal trim_cover_margin_mv is the worst of the last column, -1.77 mV at ss_cold, and stands on the
-pending list with its reasons (R25). The trim is 2.32 times stronger at ff_hot than at ss_cold.
+The goal trim_cover_margin_mv is the worst of the last column, -1.97 mV at ss_cold, and stands on the
+pending list with its reasons (R25). The trim is 2.35 times stronger at ff_hot than at ss_cold. (The
+CI run of 01:13 UTC, with kit flip-flops on D and DB, read 15.6 mV and -1.77 mV at ss_cold.)

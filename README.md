@@ -25,7 +25,8 @@ and signed off extracted; every bench of the slicer simulates that extracted cor
                    INP,INN,RFP,RFN -> caltg -> 150R -> gates; while CAL all four gates go to T3
                    CLK -> clkbuf -> core: strongarm -X,Y-> srlatch -> D, DB
                    P,Q <- trimcap x2 <- trimdrv <- C[5:0], H
- slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0]
+ slicer_ctrl: clk = CLK, rst_n, recal, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0],
+              symbol[1:0] (Gray), symbol_valid, bubble
 ```
 
 | block | file | what it is |
@@ -40,45 +41,47 @@ and signed off extracted; every bench of the slicer simulates that extracted cor
 | slice | spice/slice.spice | caltg, trimdrv, clkbuf and core; dpin, the load of a flip-flop's D pin |
 | ladder | xschem/ladder.sch | six rppd segments with 5 pF on each tap |
 | slicer | spice/slicer.spice | ladder and three slices; each DB ends on a flip-flop's D pin (dpin) and 16 fF of route, as D does at the logic |
-| slicer_ctrl | rtl/slicer_ctrl.sv | start-up calibration, written for N comparators |
+| slicer_ctrl | rtl/slicer_ctrl.sv | start-up calibration and re-calibration on request, written for N comparators; the decoder |
 
 Calibration runs the three comparators in parallel. Each trim bit is set MSB first, the decision in
 flight is discarded, eight decisions are counted and the majority keeps or clears the bit (a tie of
 four clears it). The half-step unit H is off (low) during the search, so that the search rounds,
 and on (high) once the code is final. A final code of 0 or 63 raises `saturated`. CAL falls after
 the last bit and cal_done rises ten cycles later, once the ladder's taps have settled: 78 cycles
-from reset release.
+from reset release. A request on recal holds the search at its reset values and drops cal_done and
+symbol_valid; the search starts again when recal falls. The decoder registers the count of
+comparators that decided 1 as a Gray-coded symbol (00, 01, 11, 10 from the lowest level) and raises
+bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 01:13 UTC (`.ci/run` on a clean clone of
-commit bfd6004 with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-26, 02:31 UTC (`.ci/run` on a clean clone of
+commit 99271da with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
-extracted (capacitance) in every slice and the other blocks as schematics. After that run the kit
-flip-flops that loaded D and DB gave way to the two devices of the flip-flop that D drives (design
-review, run times); in paired runs the figures stayed the same to 0.001 mV and 0.1 ps.
+extracted (capacitance) in every slice and the other blocks as schematics. The datasheet
+(doc/datasheet.rst) gives every row with its corner, source and run.
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 39 of 40 within 2 mV; 2.04 mV at ff_hot seed 7 | no, pending |
-| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.71 mV (worst at ff_hot) | |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 1.32 mV (ff_hot seed 10); 40 of 40 within 2 mV | yes |
+| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -0.96 to +0.71 mV | |
 | untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.94, 4.87 mV | |
-| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.3, 15.6, 20.7, 36.2 mV | no at ss_cold (-1.77 mV), pending |
+| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.4, 15.4, 20.7, 36.2 mV | no at ss_cold (-1.97 mV), pending |
 | outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
 | outer threshold error, Vref 100 mV | 4 mV | 1.81 mV (ss_hot) | yes |
 | outer threshold error, Vref 200 mV | 6 mV | 2.82 mV (ss_cold) | yes |
-| clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold; 302 ps at tt) | no, pending |
-| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | 299 ps at tt; no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
+| clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold) | no, pending |
+| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
 | kickback at the input, top PAM4 level (stretch) | 5 mV | 7.15 mV (ss_cold) | no, pending |
 | PAM4 errors, 64 symbols after calibration, tt | 0 | 0 | yes |
 | PAM4 errors, every corner | 0 | 0 | yes |
 | cycles from reset release to cal_done | 100 | 78 | yes |
-| power at tt, 1 GHz, decoding | 2 mW | 1.94 mW | yes |
+| power at tt, 1 GHz, decoding | 2 mW | 1.93 mW | yes |
 | input-referred noise (an estimate from .noise) | 1.5 mV | 0.89 mV (ff_hot) | yes |
-| model threshold against transistors | 1.5 mV | no model yet | pending |
+| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.36 mV (ss_hot; 0.10 mV at best) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
-| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | no flow yet | pending |
+| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; -0.056 ns (slow Liberty corner); +0.123 ns | route and hold yes; setup no, pending |
 | core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
@@ -87,7 +90,7 @@ are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
-The decisions of `make sim` (tt, extracted core, 0 errors, 1.94 mW) are plotted in doc/pam4_decisions.png: the line carries PAM4 through
+The decisions of `make sim` (tt, extracted core, 0 errors, 1.94 mW; run of 2026-12-26 00:35 UTC, with kit flip-flops still loading D) are plotted in doc/pam4_decisions.png: the line carries PAM4 through
 calibration, and the three comparators decode it from cal_done on.
 
 ## Use
@@ -98,7 +101,7 @@ make test    # pytest, the layout rule scripts, then signoff run on each configu
 ```
 
 The tools are ngspice with XSPICE d_cosim, xschem, KLayout (with the kit's PCells), Icarus Verilog,
-Yosys, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that this
+Yosys, the kit's OpenROAD flow, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that this
 project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
 reason. `.ci/run` installs what is missing and runs `make test`.
@@ -106,7 +109,12 @@ reason. `.ci/run` installs what is missing and runs `make test`.
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another
 corner with the extracted core. `make layout` draws the core into build/layout/core.gds, and `make
-rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on it.
+rules` runs the project's own scripts for the kit's rules LU.b and wide-metal spacing on it. `make
+flow` takes slicer_ctrl through the kit's OpenROAD flow (flow/run.sh) and prints its route
+violations and slack. The model bench (`python3 model/bench.py`, run by signoff as the bench
+`model`) measures the model's parameters on the transistors at a corner and compares the model's
+thresholds with the transistors'; `make model-records` writes the model's residual statistics and
+symbol error ratio, and `make datasheet-plots` the datasheet's curves and area.
 
 The recorded runs, outside CI, simulate the extracted core (build/extracted/core.spice, from
 `signoff extract`) and write their commands and figures, failures included, to doc/runs/:
@@ -126,8 +134,10 @@ The recorded runs, outside CI, simulate the extracted core (build/extracted/core
 | spice/ | core, slice and slicer |
 | layout/ | the core's KLayout script and the two rule scripts |
 | rtl/ | slicer_ctrl |
+| model/ | the error-and-noise model, its bench and its records |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, the d_cosim harnesses, the RTL bench and the recorded-run scripts |
 | meas/ | measurement scripts that read the decks' records |
 | signoff/ | the locked limits, the configurations of the slicer and of the core, and the pending list |
 | tests/ | pytest, test records in cases/, planted faults in faults/ |
-| doc/ | design review, design failures, the recorded runs and plots |
+| doc/ | datasheet, design review, design failures, the recorded runs and plots (scripts in doc/plots/) |

@@ -233,7 +233,8 @@ follows the input pairs' overdrive). Recorded states:
 3. Input pairs halved in width for less kickback (the cause of the offset shift between the two
    modes), trim bits each a single device at 0.16 um: reach 15.6 mV at ss_cold and 36.2 mV at
    ff_hot (2.3 times), sigma 4.34 to 4.90 mV, margin -1.77 mV (signoff run of 2026-12-25 on the
-   drawn core).
+   drawn core); with the dpin loads on D and DB, 15.4 mV and -1.97 mV (CI run of 2026-12-26,
+   02:31 UTC).
 The trim cannot be made stronger to close the goal: covering 4 x 4.34 mV with room for the scatter
 of a 10-seed sigma (about a fifth) needs some 21 mV at ss_cold, so 49 mV and a step of 1.6 mV at
 ff_hot, whose half step and the 1.0 mV mode shift seen there already reach the 2 mV residual. A
@@ -249,7 +250,10 @@ way under the injected noise), and the offset shift between the two modes added 
 on residual_offset, each a signoff run: the first landing (5 of 40 beyond 2 mV), the gate filter
 with 48 um switches and smaller input pairs (the mode shift within about 1 mV, but 4 of 40 beyond
 at ss_hot and ff_hot through the precharge, above), and the precharge of X and Y at 6 um (1 of 40).
-The row stays pending with 2.04 mV.
+Once the flip-flops that loaded D and DB gave way to the two devices that D drives (dpin), every
+seed calibrated within 2 mV, worst 1.32 mV at ff_hot seed 10 (CI run of 2026-12-26, 02:31 UTC):
+the residual of such a seed turns on one vote near a decision boundary, and the changed load moved
+it. The row is met, but with little margin at ff_hot.
 
 ## Benches: ngspice stopped with "timestep too small"
 
