@@ -240,8 +240,10 @@ The runs that made the figures:
   ``make slicer-residuals`` (2026-12-26), and the runs of thr at the four corners (2026-12-26,
   02:55 UTC) and of tcq against overdrive (2026-12-26, 01:44 UTC). Their commands and figures are
   kept in doc/runs. The recorded runs other than slicer-residuals and the thr corner runs, and
-  the tcq runs against overdrive, were made while kit flip-flops still loaded D and DB; the paired
-  runs of the design review (run times) moved no figure by more than 0.001 mV or 0.1 ps.
+  the tcq runs against overdrive, were made while kit flip-flops still loaded D and DB. In the paired
+  runs of the design review (run times: thr at tt, cal at ss_hot seed 5, tcq at ss_cold) the change
+  moved no figure by more than 0.001 mV or 0.1 ps, but in the sign-off runs the trim's reach at
+  ss_cold moved from 15.6 to 15.4 mV and the worst residual from 2.04 to 1.32 mV.
 
 The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
 are not drawn; every slice in those runs holds the extracted core. Open rows stand on the pending list of the sign-off configuration with their best
