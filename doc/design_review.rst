@@ -257,7 +257,7 @@ Findings
      - Searches in place of sweeps were already in; the flip-flops that loaded D and DB are
        replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
        fifth (run times below).
-     - the run times below: about 7,100 s in the CI run of 2026-12-26, 02:31 UTC
+     - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC
 
 Run times
 ---------
@@ -313,13 +313,12 @@ two devices (dpin, spice/slice.spice): in paired runs on this machine a cal run 
 s and a thr run from 220 to 176 s, with clock to D at ss_cold the same to 0.1 ps (492.36 and 492.27
 ps) and the searches' figures the same to 0.001 mV.
 
-The CI run of 2026-12-26, 02:31 UTC (18 minutes of wall time) then held the model and the flow as
-well. Its run times, taken the same way: cal 40 x 69 to 95 s (3,150 s), thr 12 x 188 to 215 s
-(2,395 s), pam4 4 x 176 to 189 s (726 s), trim 114 s, kick 72 s, tcq 36 s, noise 23 s, the model
-4 x 39 to 51 s (176 s), the flow 135 s; with the planted faults (about 230 s of simulation) and
-pytest (about 60 s), about 7,100 s. Its first quarter of an hour shared the machine with five
-recorded runs at lower priority, so the cal figures are high by some amount that was not measured.
-The sum is under the 7,200 s budget, with little room.
+The CI run of 2026-12-26, 02:58 UTC (commit 3dcc81f, 16 minutes of wall time, nothing else
+running) then held the model and the flow as well. Its run times, taken the same way: cal 40 x 54
+to 67 s (2,418 s), thr 12 x 166 to 185 s (2,115 s), pam4 4 x 174 to 180 s (707 s), trim 102 s,
+kick 61 s, tcq 35 s, noise 24 s, and, from their folders' file times, the model, the flow and the
+planted faults 521 s (the flow 147 s); with pytest (44 s) and the core's sign-off, about 6,050 s in
+all, under the 7,200 s budget.
 
 Trim strength
 -------------
