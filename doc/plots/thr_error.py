@@ -79,8 +79,8 @@ def main(printout, corners_run, seeds_run, out):
     axes.set_ylim(0, 7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
-    axes.set_title("transistors, drawn core extracted: corners as in the signoff run\n"
-                   "2026-12-25 23:57 UTC (recorded run 2026-12-26); seeds: make thr-seeds", fontsize=8)
+    axes.set_title("transistors, drawn core extracted: corners checked against the CI run\n"
+                   "2026-12-26 02:31 UTC (recorded run 02:55 UTC); seeds: make thr-seeds", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -264,3 +264,15 @@ xtrtol and at 5. Under xtrtol 5 three of the forty cal runs of make drift then s
 a hair apart; ngspice's minbreak of 0.1 ps merges them. With xtrtol 5 and minbreak the thr run and
 the three drift runs ran through, as did all forty runs of make drift again; the cal run was tried
 at xtrtol 5 alone and at 7 with minbreak, and ran through each time. The configurations use xtrtol 5 and minbreak 0.1 ps.
+
+## flow: setup missed by 0.056 ns at the slow Liberty corner
+
+The first pass of slicer_ctrl through the kit's OpenROAD flow at 1 GHz missed setup at the slow
+Liberty corner (1.08 V, 125 C) with the 5% derate by 0.056 ns (flow bench in the CI run of
+2026-12-26, 02:58 UTC); hold (+0.123 ns) and routing (0 violations) were met. The flip-flops' own
+clock to Q and setup take about 0.6 ns of the period, so only about two gates fit between registers.
+The RTL was already restructured for it (a one-hot slot ring, registered vote window, update and
+per-bit strobes, duplicated fan-out registers), and the remaining paths, through the run flag, the
+slot ring, the vote counters and the decoder, each miss by 0.02 to 0.06 ns. Not fixed yet: a
+pipeline stage in the decoder, per-comparator copies of the update strobe or a balanced clock tree
+are the next steps; flow_setup stands on the pending list.
