@@ -319,6 +319,9 @@ to 67 s (2,418 s), thr 12 x 166 to 185 s (2,115 s), pam4 4 x 174 to 180 s (707 s
 kick 61 s, tcq 35 s, noise 24 s, and, from their folders' file times, the model, the flow and the
 planted faults 521 s (the flow 147 s); with pytest (44 s) and the core's sign-off, about 6,050 s in
 all, under the 7,200 s budget.
+The final CI run of 2026-12-26, 03:17 UTC (commit 3b7a91a, 17 minutes, nothing else running) summed
+about 6,390 s over its sign-off run folders (start at each run's deck or command, end at its last
+file) plus 45 s of pytest, also under the budget.
 
 Trim strength
 -------------
