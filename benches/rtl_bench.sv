@@ -12,6 +12,9 @@ module rtl_bench;
   localparam real CLOCK_TO_OUTPUT = 0.2;
   localparam real D_VALID = 0.45;
   localparam int LIMIT = 100;
+  // edges from rst_n's rise, or from recal's, to the registers that it releases or clears: two
+  // synchroniser stages, then the copy that drives each group
+  localparam int SYNCHRONISER = 3;
   localparam int TIMEOUT = 150;
   localparam int HOLD = 12;
   localparam real TOLERANCE = 1e-3;
@@ -65,7 +68,7 @@ module rtl_bench;
   int   symbols_checked = 0;
   int   seen [CODES];
   logic [N-1:0] decided_before = '0;
-  logic [2:0]   asked = '0;
+  logic [SYNCHRONISER:0] asked = '0;
 
   localparam int RESET_VALUES = 0;
   localparam int CODE_OUTSIDE_SEARCH = 1;
@@ -88,7 +91,7 @@ module rtl_bench;
       DONE_STATE:          return "cal_done high with cal high or h low";
       DONE_FELL:           return "cal_done fell without a reset";
       CHANGE_AFTER_DONE:   return "an output changed after cal_done";
-      REQUEST_VALUES:      return "outputs not at their reset values two edges after a request";
+      REQUEST_VALUES:      return "outputs not at their reset values once a request has passed the synchroniser";
       VALID_RULE:          return "symbol_valid not high exactly while cal_done stayed high over an edge";
       WRONG_SYMBOL:        return "a symbol or bubble flag that does not match the decisions";
       default:             return "unknown check";
@@ -171,8 +174,8 @@ module rtl_bench;
     earlier = decided_before;
     word = expected_word(earlier);
     decided_before = d;
-    asked = {asked[1:0], recal === 1'b1};
-    restarting = asked[2];
+    asked = {asked[SYNCHRONISER-1:0], recal === 1'b1};
+    restarting = asked[SYNCHRONISER];
     if (rst_n) edges_since_release++;
     else       edges_since_release = 0;
     for (int k = 0; k < N; k++) begin
@@ -195,7 +198,7 @@ module rtl_bench;
       in_flight = code[k*BITS +: BITS] !== code_before[k*BITS +: BITS] || h !== h_before
                   || cal !== cal_before;
       // vote slots count from the last code change, the first window from the second edge
-      if (edges_since_release <= 2 || in_flight) slot[k] = 0;
+      if (edges_since_release <= SYNCHRONISER || in_flight) slot[k] = 0;
       else if (slot[k] < 15)                     slot[k]++;
       if (kind == PATTERN)  decision[k] = pattern[k][slot[k]];
       else if (in_flight)   decision[k] = ~decision[k];
@@ -247,8 +250,7 @@ module rtl_bench;
   endtask
 
   // a request between two edges, held for the given number of edges; it returns once the
-  // synchronised request has gone, two edges after recal fell
-  localparam int SYNCHRONISER = 2;
+  // synchronised request has gone, SYNCHRONISER edges after recal fell
 
   task automatic request(input int edges);
     #0.6;

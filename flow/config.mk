@@ -26,3 +26,6 @@ export CTS_BUF_DISTANCE = 40
 # synthesis maps against the slow Liberty, where the period binds, with room for the derate and wires
 export LIB_FILES = $(SLOW_LIB_FILES)
 export ABC_CLOCK_PERIOD_IN_PS = 850
+
+# the resizer aims past zero, since the routed wires take some of what it wins at placement
+export SETUP_SLACK_MARGIN = 0.02

@@ -270,9 +270,32 @@ at xtrtol 5 alone and at 7 with minbreak, and ran through each time. The configu
 The first pass of slicer_ctrl through the kit's OpenROAD flow at 1 GHz missed setup at the slow
 Liberty corner (1.08 V, 125 C) with the 5% derate by 0.056 ns (flow bench in the CI run of
 2026-12-26, 02:58 UTC); hold (+0.123 ns) and routing (0 violations) were met. The flip-flops' own
-clock to Q and setup take about 0.6 ns of the period, so only about two gates fit between registers.
-The RTL was already restructured for it (a one-hot slot ring, registered vote window, update and
-per-bit strobes, duplicated fan-out registers), and the remaining paths, through the run flag, the
-slot ring, the vote counters and the decoder, each miss by 0.02 to 0.06 ns. Not fixed yet: a
-pipeline stage in the decoder, per-comparator copies of the update strobe or a balanced clock tree
-are the next steps; flow_setup stands on the pending list.
+clock to Q and setup take about 0.6 ns of the period and the clock tree's derate and skew about
+0.05 ns more, so only about two gates fit between registers, and none of them behind a fan-out
+buffer.
+
+Cause, read from the slow corner's worst paths (build/flow, 2026-12-26): the reset synchroniser's
+last stage drove the reset pin of every register through two buffers and missed the recovery time
+by 0.06 ns; the run flag, the update strobe and the ring's hold (stopped) each drove eight to
+fourteen gates through a buffer; the binary vote counter's carry took three gates; the code
+register's mux took the majority through a buffer. Besides, the recal synchroniser's first stage
+fed five second-stage copies, so a metastable request could have released the groups a cycle
+apart.
+
+Fix, in three steps, each checked by a run of flow/run.sh in a work folder of its own (runs of
+2026-12-26; the slack is the worst of the slow and fast corners):
+1. A third synchroniser stage, repeated per group of registers, for the reset release and for
+   recal (each copy samples a settled second stage); the slot ring runs on after the search;
+   copies of the run flag (searching) and of the strobes: -0.008 ns.
+2. The vote counter as a thermometer code that stops at the majority, without the register
+   enables that synthesis turned into muxes, and the resizer's setup margin at 0.02 ns: +0.019 ns.
+   At a margin of 0.05 ns the hold repair stalled and hold failed at the slow corner by 0.06 ns.
+3. Per-comparator copies of update, arming and the run flag, the re-calibration request split
+   for the end of the search (restart_end), and the majority held three times (upper and lower
+   half of the code, saturation flags): +0.032 ns setup, +0.121 ns hold, 0 routing violations
+   (+0.020 ns with the resizer's setup margin at 0). Two runs of the same inputs gave the same
+   slack to the last digit.
+A fourth try, which folded the majority into a per-bit clearing strobe, failed by 0.11 ns: the
+majority's logic then drove six registers through a buffer; it was dropped. The synchroniser
+stage adds one cycle to the calibration (79 cycles in the RTL bench); the RTL bench's
+synchroniser depth follows the design (three edges).
