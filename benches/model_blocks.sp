@@ -62,16 +62,24 @@ xu vdd 0 clk inp_u inn_u rup run vcmp vcmn low high low low low low low high d_u
 vzero zero 0 0
 xreach zero reachp reachn win search guess=0
 
-* D and DB: 16 fF of route and a kit flip-flop's D pin each, the pin taken as its 3 fF of gate here
-* to keep the run short
-cd_p d_p 0 19f
-cb_p db_p 0 19f
-cd_n d_n 0 19f
-cb_n db_n 0 19f
-cd_l d_l 0 19f
-cb_l db_l 0 19f
-cd_u d_u 0 19f
-cb_u db_u 0 19f
+* D and DB: a kit flip-flop's D pin (dpin) and 16 fF of route each, as in the slicer
+vddl vddl 0 {vdd}
+xld_p d_p vddl 0 dpin
+xlb_p db_p vddl 0 dpin
+cd_p d_p 0 16f
+cb_p db_p 0 16f
+xld_n d_n vddl 0 dpin
+xlb_n db_n vddl 0 dpin
+cd_n d_n 0 16f
+cb_n db_n 0 16f
+xld_l d_l vddl 0 dpin
+xlb_l db_l vddl 0 dpin
+cd_l d_l 0 16f
+cb_l db_l 0 16f
+xld_u d_u vddl 0 dpin
+xlb_u db_u vddl 0 dpin
+cd_u d_u 0 16f
+cb_u db_u 0 16f
 
 * the taps start at a third of vref about the common mode. Decoupled, they settle with a time
 * constant of about 14 ns, so they are read at the end, as the last decisions saw them.

@@ -32,12 +32,12 @@ rlow 0 low 1k
 xs1 vdd 0 clk inp1 inn1 rfp1 rfn1 vcmp vcmn low high low low low low low low d1 db1 slice
 xs2 vdd 0 clk inp2 inn2 rfp2 rfn2 vcmp vcmn low high low low low low low low d2 db2 slice
 
-* D and DB: a kit flip-flop's D pin and 16 fF of route each, as in the slicer
+* D and DB: a kit flip-flop's D pin (dpin) and 16 fF of route each, as in the slicer
 vddl vddl 0 {vdd}
-xld1 q1 q2 0 d1 vddl vddl 0 sg13g2_dfrbp_1
-xlb1 q3 q4 0 db1 vddl vddl 0 sg13g2_dfrbp_1
-xld2 q5 q6 0 d2 vddl vddl 0 sg13g2_dfrbp_1
-xlb2 q7 q8 0 db2 vddl vddl 0 sg13g2_dfrbp_1
+xld1 d1 vddl 0 dpin
+xlb1 db1 vddl 0 dpin
+xld2 d2 vddl 0 dpin
+xlb2 db2 vddl 0 dpin
 cd1 d1 0 16f
 cb1 db1 0 16f
 cd2 d2 0 16f

@@ -64,14 +64,20 @@ xs0 vdd 0 clk inp0 inn0 t1 t5 t3 t3 low c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 high d0 db
 vzero zero 0 0
 xreach zero reachp reachn win search guess=0
 
-* D and DB: 16 fF of route and a kit flip-flop's D pin each, the pin taken as its 3 fF of gate here
-* to keep the run short
-cd2 d2 0 19f
-cb2 db2 0 19f
-cd1 d1 0 19f
-cb1 db1 0 19f
-cd0 d0 0 19f
-cb0 db0 0 19f
+* D and DB: a kit flip-flop's D pin (dpin) and 16 fF of route each, as in the slicer
+vddl vddl 0 {vdd}
+xld2 d2 vddl 0 dpin
+xlb2 db2 vddl 0 dpin
+cd2 d2 0 16f
+cb2 db2 0 16f
+xld1 d1 vddl 0 dpin
+xlb1 db1 vddl 0 dpin
+cd1 d1 0 16f
+cb1 db1 0 16f
+xld0 d0 vddl 0 dpin
+xlb0 db0 vddl 0 dpin
+cd0 d0 0 16f
+cb0 db0 0 16f
 
 * gates and caltg's filter nodes start where they settle: the signal gates on the common mode, the
 * reference gates and taps at half the block bench's tap ratio of vref about it. The decoupled taps
