@@ -111,7 +111,7 @@ SEEDS := 1 2 3 4 5 6 7 8 9 10
 SETTINGS ?= core=build/extracted/core.spice
 JOBS ?= 3
 
-.PHONY: crossings thr-seeds drift slicer-residuals
+.PHONY: crossings thr-corners thr-seeds drift slicer-residuals
 
 # the drawn core as signoff extracts it (Magic and netgen, capacitance only), for make sim-NAME and
 # the recorded runs
@@ -131,6 +131,18 @@ crossings: netlists rtl build/extracted/core.spice
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
 	{ echo "make crossings, $$(date -u +%F)"; cat build/runs/crossing_*/result.txt; } >doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
+
+# thr at the sign-off configuration's four corners and three references, no mismatch, for the
+# threshold error curve
+thr-corners: netlists rtl build/extracted/core.spice
+	@mkdir -p doc/runs
+	for corner in "tt process=tt" "ss_cold $(SLOW_COLD)" "ss_hot process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs" \
+	  "ff_hot $(FAST_HOT)"; do \
+	  set -- $$corner; name=$$1; shift; \
+	  for vref in 50:0.05 100:0.1 200:0.2; do echo "thr_corner_$${name}_$${vref%:*}mv thr vref=$${vref#*:} $$* $(SETTINGS)"; done; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make thr-corners, $$(date -u +%F)"; cat build/runs/thr_corner_*/result.txt; } >doc/runs/thr_corners.txt
+	cat doc/runs/thr_corners.txt
 
 # thr at a 200 mV reference over the ten seeds at ss_cold and ff_hot
 thr-seeds: netlists rtl build/extracted/core.spice

@@ -83,7 +83,9 @@ crouteb db 0 16f
 .ic v(xs.gp)={vcm} v(xs.xmux.mux_gp)={vcm} v(xs.gn)={vcm} v(xs.xmux.mux_gn)={vcm} v(xs.grp)={vcm}
 + v(xs.xmux.mux_grp)={vcm} v(xs.grn)={vcm} v(xs.xmux.mux_grn)={vcm}
 .ic v(d)=0 v(db)={vdd}
-.tran {per/4} {tedge+(160-77*hold)*per}
+* the run ends a quarter period after a clock edge: ending on the edge itself, where the
+* clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
+.tran {per/4} {tedge+(160.25-77*hold)*per}
 .control
 set wr_singlescale
 set wr_vecnames

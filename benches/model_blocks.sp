@@ -91,7 +91,8 @@ cb_u db_u 0 16f
 .ic v(xl.gp)={vcm} v(xl.xmux.mux_gp)={vcm} v(xl.gn)={vcm} v(xl.xmux.mux_gn)={vcm} v(xl.grp)={vcm} v(xl.xmux.mux_grp)={vcm} v(xl.grn)={vcm} v(xl.xmux.mux_grn)={vcm}
 .ic v(xu.gp)={vcm} v(xu.xmux.mux_gp)={vcm} v(xu.gn)={vcm} v(xu.xmux.mux_gn)={vcm} v(xu.grp)={vcm} v(xu.xmux.mux_grp)={vcm} v(xu.grn)={vcm} v(xu.xmux.mux_grn)={vcm}
 .ic v(d_p)=0 v(db_p)={vdd} v(d_n)=0 v(db_n)={vdd} v(d_l)=0 v(db_l)={vdd} v(d_u)=0 v(db_u)={vdd}
-.tran {per/4} {tedge+steps*per}
+* the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
+.tran {per/4} {tedge+(steps+0.25)*per}
 .control
 run
 let last = length(time)-1

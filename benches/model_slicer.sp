@@ -92,7 +92,8 @@ cb0 db0 0 16f
 .ic v(xs0.gp)={vcm} v(xs0.xmux.mux_gp)={vcm} v(xs0.gn)={vcm} v(xs0.xmux.mux_gn)={vcm}
 + v(xs0.grp)={vcm-half_taps} v(xs0.xmux.mux_grp)={vcm-half_taps} v(xs0.grn)={vcm+half_taps} v(xs0.xmux.mux_grn)={vcm+half_taps}
 .ic v(d2)=0 v(db2)={vdd} v(d1)=0 v(db1)={vdd} v(d0)=0 v(db0)={vdd}
-.tran {per/4} {tedge+steps*per}
+* the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
+.tran {per/4} {tedge+(steps+0.25)*per}
 .control
 run
 let last = length(time)-1

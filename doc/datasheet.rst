@@ -94,7 +94,8 @@ The calibration controller ``slicer_ctrl`` (SystemVerilog, parameters N = 3, BIT
      - CLK
    * - rst_n
      - input
-     - Asynchronous reset, active low. The release is synchronised in two cycles.
+     - Asynchronous reset, active low. The release is synchronised: it reaches the registers at
+       the third clock edge (two synchroniser stages, then a copy for each group of registers).
    * - d[2:0]
      - input
      - D2, D1, D0
@@ -109,7 +110,7 @@ The calibration controller ``slicer_ctrl`` (SystemVerilog, parameters N = 3, BIT
      - Trim codes, comparator k on ``code[6k+5:6k]``. Each code is 32 in reset.
    * - cal_done
      - output
-     - High 78 cycles after the reset release, and high until the next reset
+     - High 79 cycles after the reset release, and high until the next reset
    * - saturated[2:0]
      - output
      - Comparator k's final code is 0 or 63 (trim out of range). Valid from the end of the search.
@@ -123,7 +124,7 @@ The calibration controller ``slicer_ctrl`` (SystemVerilog, parameters N = 3, BIT
        carries the count of ones
    * - recal
      - input
-     - Re-calibration request, synchronised in two cycles: while it is high the search is held at
+     - Re-calibration request, synchronised in three cycles: while it is high the search is held at
        its reset values and cal_done and symbol_valid are low; the search starts again when it
        falls
    * - symbol_valid
@@ -213,18 +214,18 @@ of eight decisions:
    * - Step
      - Cycles
    * - Reset release synchronised; CAL high, H low, codes at 32
-     - 2
+     - 3
    * - Per bit, six bits: set the trial bit, discard the decision in flight, count eight decisions,
        register the majority (a tie of four clears the bit), keep or clear the bit
      - 6 x 11 = 66
    * - CAL falls and H rises; the ladder's taps recover from the reference gates' charge
      - 10
    * - cal_done rises
-     - 78 in all
+     - 79 in all
 
 The search runs with H low, so that it rounds, and H then adds half a step. A final code of 0 or 63
 raises ``saturated``. The decisions are valid from cal_done on. Calibration holds at the temperature
-at which it ran (see the drift row below); re-calibration on request (recal) runs the whole search again, and cal_done rises 78 cycles after the request falls.
+at which it ran (see the drift row below); re-calibration on request (recal) runs the whole search again, and cal_done rises 79 cycles after the request falls.
 
 Results
 -------
@@ -232,18 +233,19 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-26, 02:31 UTC on a clean clone (commit 99271da), verdict SIGNOFF OPEN; its signoff part
+  2026-12-26, 04:55 UTC on a clean clone (commit 5292f62), verdict SIGNOFF OPEN; its signoff part
   and table are in doc/runs/signoff_slicer.txt.
-- The core's own sign-off run, ``signoff run signoff/core.toml``, started 2026-12-26, 01:47 UTC,
-  verdict SIGNOFF OPEN (core_clk_to_q on the pending list).
-- The recorded runs ``make thr-seeds``, ``make crossings`` and ``make drift`` (2026-12-26),
-  ``make slicer-residuals`` (2026-12-26), and the runs of thr at the four corners (2026-12-26,
-  02:55 UTC) and of tcq against overdrive (2026-12-26, 01:44 UTC). Their commands and figures are
-  kept in doc/runs. The recorded runs other than slicer-residuals and the thr corner runs, and
-  the tcq runs against overdrive, were made while kit flip-flops still loaded D and DB. In the paired
-  runs of the design review (run times: thr at tt, cal at ss_hot seed 5, tcq at ss_cold) the change
-  moved no figure by more than 0.001 mV or 0.1 ps, but in the sign-off runs the trim's reach at
-  ss_cold moved from 15.6 to 15.4 mV and the worst residual from 2.04 to 1.32 mV.
+- The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
+  SIGNOFF OPEN (core_clk_to_q on the pending list).
+- The model bench at each corner, ``signoff sim signoff/slicer.toml model --corner CORNER``
+  (2026-12-26, 06:05 to 06:09 UTC), after the benches' stop time moved a quarter period off the
+  clock edge (design failures, "Benches: a zero timestep at the stop time"); its parameter files
+  are in doc/runs and feed make model-records.
+- The recorded runs ``make thr-corners``, ``make thr-seeds`` and ``make slicer-residuals``
+  (2026-12-26, from 06:05 UTC), ``make drift`` (05:55 UTC) and ``make crossings`` (06:02 UTC), all
+  with the controller and benches of this release, and the run of tcq against overdrive
+  (2026-12-26, 01:44 UTC), made while kit flip-flops still loaded D and DB (in a paired run at
+  ss_cold the change moved clock to D by 0.1 ps). Their commands and figures are kept in doc/runs.
 
 The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
 are not drawn; every slice in those runs holds the extracted core. Open rows stand on the pending list of the sign-off configuration with their best
@@ -263,8 +265,8 @@ schematics.
      - Met
    * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
      - 2 mV
-     - 1.32 mV (40 of 40 within 2 mV)
-     - ff_hot, seed 10
+     - 1.40 mV (40 of 40 within 2 mV)
+     - ff_hot, seed 4
      - extracted
      - slicer sign-off
      - yes
@@ -291,14 +293,14 @@ schematics.
      -
    * - Outer threshold error, Vref 50 mV
      - 3 mV
-     - 1.54 mV
+     - 0.91 mV
      - ss_hot
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 100 mV
      - 4 mV
-     - 1.81 mV
+     - 1.53 mV
      - ss_hot
      - extracted
      - slicer sign-off
@@ -312,11 +314,13 @@ schematics.
      - yes
    * - Outer threshold error, Vref 200 mV, 10 seeds at ss_cold and at ff_hot
      - 6 mV
-     - 5.01 mV (4.89 mV at ss_cold, seed 7)
+     - 4.97 mV (4.44 mV at ss_cold, seed 9); 19 of 20 runs: at ss_cold seed 8 the measurement
+       refused a search whose first trial, five cycles after cal_done, stayed undecided 1.0 mV from
+       the crossing
      - ff_hot, seed 7
      - extracted
      - make thr-seeds
-     - yes
+     - yes, for the 19 read
    * - Clock to D, 5 mV overdrive, 1 GHz, worse edge
      - 450 ps
      - 492 ps (302 ps at tt)
@@ -347,7 +351,7 @@ schematics.
      - yes
    * - Cycles from reset release to cal_done
      - 100
-     - 78
+     - 79
      - every corner
      - extracted
      - slicer sign-off
@@ -391,7 +395,7 @@ schematics.
    * - Shortest benches at the crossings of the ranges: clock to D, threshold at 100 mV, noise,
        trim reach
      - 450 ps, 4 mV, 1.5 mV, none
-     - 492 ps (slow, cold, typical passives); 1.82 mV (fast, 1.08 V, hot); 0.93 mV (fast, hot,
+     - 492 ps (slow, cold, typical passives); 1.96 mV (slow, cold, best-case passives); 0.93 mV (fast, hot,
        worst-case passives); 15.4 mV (slow, cold, typical passives)
      - crossings
      - extracted
@@ -400,30 +404,30 @@ schematics.
    * - Residual after calibrating at one temperature end and reading at the other, 10 seeds, tt
        process
      - printed
-     - 2.65 mV (calibrated at -20 C, read at 100 C); 2.32 mV the other way; 1.20 mV at the
+     - 2.80 mV (calibrated at -20 C, read at 100 C); 2.32 mV the other way; 1.53 mV at the
        calibration temperature
-     - tt process, seeds 6 and 8
+     - tt process, seed 8
      - extracted
      - make drift
      -
    * - Residuals of the three slices in the whole slicer, 10 seeds at tt and at ss_cold
      - 2 mV
-     - 1.28 mV (18 of 20 runs; tt seeds 5 and 9 stopped with "timestep too small")
+     - 1.28 mV (19 of 20 runs; tt seed 5 stopped with "timestep too small")
      - tt, seed 2
      - extracted
      - make slicer-residuals
-     - yes, 54 of 54 slices read
+     - yes, 57 of 57 slices read
    * - Model threshold positions against the transistors (model against transistors at the
        model's codes, worst of the three comparators)
      - 1.5 mV
-     - 0.36 mV (0.10 mV at best)
+     - 0.37 mV (0.11 mV at best)
      - ss_hot
      - model and extracted
      - slicer sign-off
      - yes
    * - Calibration residual over 20000 parts a corner (the model's)
      - printed
-     - sigma 0.26 to 0.51 mV, worst 2.78 mV (13 of 20000 saturated at ss_cold)
+     - sigma 0.26 to 0.51 mV, worst 2.88 mV (13 of 20000 saturated at ss_cold)
      - ss_cold
      - model
      - make model-records
@@ -438,14 +442,15 @@ schematics.
    * - Controller in the kit's OpenROAD flow: route violations, setup slack, hold slack (slow and
        fast Liberty corners, 5% derate)
      - 0, 0 ns, 0 ns
-     - 0; -0.056 ns; +0.123 ns
-     - slow Liberty corner (setup)
+     - 0; +0.032 ns; +0.121 ns
+     - slow Liberty corner (setup), fast (hold)
      - flow
      - slicer sign-off
-     - route and hold yes, setup open
+     - yes
 
-Two of the twenty whole-slicer runs of make slicer-residuals stopped on a collapsed timestep and
-gave no figure; they stand in doc/runs as failures.
+One of the twenty whole-slicer runs of make slicer-residuals (tt, seed 5) stopped on a collapsed
+timestep and gave no figure, and one of the twenty runs of make thr-seeds (ss_cold, seed 8) gave a
+search that the measurement refuses; both stand in doc/runs as failures.
 
 Curves
 ------
@@ -456,10 +461,12 @@ its title.
 .. figure:: thr_error.png
 
    Outer threshold error against reference amplitude at the four corners, no mismatch, and over ten
-   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26). The slicer sign-off
+   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26, 06:11 UTC; ss_cold
+   seed 8 gave no figure, see the results). The slicer sign-off
    run prints only the worst corner and the range at each reference, so the
-   twelve corner points come from a recorded run of the same bench at the same corners (2026-12-26,
-   02:55 UTC), which the script checks against the sign-off run's worst and least figures.
+   twelve corner points come from a recorded run of the same bench at the same corners (make
+   thr-corners, 2026-12-26, 06:05 UTC), which the script checks against the sign-off run's worst and
+   least figures.
    Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
 
 .. figure:: tcq_overdrive.png
@@ -496,9 +503,10 @@ box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn
 the sum of its own devices' boxes (197.1 um2), so the same ratio gives the area that the blocks
 would take if drawn like the core. The ladder's three 5 pF MIM capacitors are taken at their PCell's
 size in both columns. The logic is the cell area of the current slicer_ctrl as mapped by Yosys onto
-the kit's standard cells (6125 um2, with the decoder, the bubble flag and re-calibration) plus
+the kit's standard cells (7809 um2, with the decoder, the bubble flag, re-calibration and the
+register copies that close its timing at 1 GHz) plus
 three flip-flops' area for the ends of DB at the logic's edge (158 um2), at an assumed 70% placement
-utilisation (make datasheet-plots, 2026-12-26 02:31 UTC).
+utilisation (make datasheet-plots, 2026-12-26 06:22 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -533,12 +541,12 @@ utilisation (make datasheet-plots, 2026-12-26 02:31 UTC).
      - 10408 um2
    * - slicer_ctrl, an estimate
      - 1
-     - 8975 um2
-     - 8975 um2
+     - 11381 um2
+     - 11381 um2
    * - slicer, an estimate
      -
-     - 0.025 mm2
-     - 0.037 mm2
+     - 0.028 mm2
+     - 0.039 mm2
 
-The ladder's capacitors take more than a quarter of the estimate and the three caltg muxes, with their
-48 um switches, the next largest share.
+The logic and the ladder's capacitors each take more than a quarter of the estimate, and the three
+caltg muxes, with their 48 um switches, the next largest share.

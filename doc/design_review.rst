@@ -41,12 +41,16 @@ Findings
      - The logic registers D on the rising edge one cycle after the decision and discards the
        decision in flight at any change of its outputs.
      - rtl (pipeline model in the bench); cal and pam4 with the kit flip-flop's delays in d_cosim;
-       flow_setup and flow_hold (not built yet)
+       flow_setup and flow_hold with D's window from clock to D in the constraints (CI run of
+       2026-12-26, 04:55 UTC: +0.032 ns setup at the slow Liberty corner, +0.121 ns hold)
    * - R4
      - 1 GHz leaves about 0.4 ns of gates at the slow Liberty corner.
      - medium
-     - Shallow pipeline: capture, vote counter, registered majority, code.
-     - flow_setup (not built yet); pam4.cal_cycles
+     - Shallow pipeline: capture, vote counter, registered majority, code. The flow's first pass
+       still missed setup by 0.056 ns: a third synchroniser stage per register group, copies of
+       every register that drove more than a few gates, and a thermometer vote counter closed it
+       (design failures, "flow: setup missed by 0.056 ns at the slow Liberty corner").
+     - flow_setup (CI run of 2026-12-26, 04:55 UTC: +0.032 ns); pam4.cal_cycles (79)
    * - R5
      - A sign-only search leaves up to a full step; the trim's strength spreads over corners; m=
        copies share one mismatch draw.
@@ -64,17 +68,21 @@ Findings
      - medium
      - Budget term; input pairs with enough overdrive.
      - recorded run make thr-seeds (extracted core, 2026-12-26): thr at 200 mV over 10 seeds at
-       ss_cold and ff_hot, every error within the 6 mV limit, worst 5.01 mV (ff_hot seed 7) and
-       4.89 mV (ss_cold seed 7); the outer thresholds sit outward on most seeds
+       ss_cold and ff_hot (06:11 UTC), 19 of 20 runs within the 6 mV limit, worst 4.97 mV (ff_hot
+       seed 7) and 4.44 mV (ss_cold seed 9); the outer thresholds sit outward on most seeds. At
+       ss_cold seed 8 one search's first trial, five cycles after cal_done, stayed undecided 1.0
+       mV from its crossing, wider than the 0.5 mV that the measurement allows, and the run gives
+       no figure (a listed miss)
    * - R8
      - Calibration holds only at its own temperature.
      - medium
      - Publish the drift; re-calibration on request.
-     - recorded run make drift (extracted core, 2026-12-26, ten seeds at tt's process, residual read
-       in 0.16 mV steps): calibrated at -20 C and read at 100 C, worst 2.65 mV (seed 6); calibrated
-       at 100 C and read at -20 C, worst 2.32 mV (seed 8); at their own temperature every seed ends
-       within 1.20 mV. A part that calibrates at one end of the range and works at the other can
-       therefore exceed the 2 mV residual: re-calibration on request comes with the next issue
+     - recorded run make drift (extracted core, 2026-12-26, 05:55 UTC, ten seeds at tt's process,
+       residual read in 0.16 mV steps): calibrated at -20 C and read at 100 C, worst 2.80 mV (seed
+       8); calibrated at 100 C and read at -20 C, worst 2.32 mV (seed 8); at their own temperature
+       every seed ends within 1.53 mV. A part that calibrates at one end of the range and works at
+       the other can therefore exceed the 2 mV residual; re-calibration on request (recal) runs the
+       search again at the working temperature
    * - R9
      - The clock-to-D budget was optimistic, and no corner was slow and hot.
      - high
@@ -164,18 +172,18 @@ Findings
        line's loading by the other two slices is only in the recorded run of the whole slicer.
      - cal at every corner and seed; recorded run make slicer-residuals (the whole slicer on the
        extracted core, every slice's residual after a 0 and after a 1, 10 seeds at tt and ss_cold,
-       2026-12-26): 18 of 20 runs gave figures, all 54 slice residuals within 2 mV, worst 1.28 mV
-       (tt seed 2); tt seeds 5 and 9 stopped with "timestep too small" (R29)
+       2026-12-26, 06:20 UTC): 19 of 20 runs gave figures, all 57 slice residuals within 2 mV, worst
+       1.28 mV (tt seed 2); tt seed 5 stopped with "timestep too small" (R29)
    * - R21
      - The outer taps are pulled in when CAL falls, and thr started too late to see it.
      - high
      - The ladder's segments are about 500 ohm (taps recover in about 2 ns) and the logic raises
-       cal_done ten cycles after CAL falls (78 cycles in all). thr starts its searches at cal_done
+       cal_done ten cycles after CAL falls (79 cycles in all). thr starts its searches at cal_done
        and reads both histories at both outer thresholds; it prints the dip and what is left of
        it at cal_done.
-     - thr at every corner and reference (CI run of 2026-12-26, 02:31 UTC): dip 1.5 to 9.0 mV at the
-       first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 1.54
-       mV at 50 mV, 1.81 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
+     - thr at every corner and reference (CI run of 2026-12-26, 04:55 UTC): dip 1.4 to 9.0 mV at the
+       first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 0.91
+       mV at 50 mV, 1.53 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
    * - R22
      - The series rppd that balances the reference gates against the 50-ohm line spreads with the
        sheet resistance.
@@ -183,8 +191,8 @@ Findings
      - The common-mode kick that it cancels is smaller (R19: gate filter, half-width pairs), the
        series resistor is 200 ohm, and the four gate nets are drawn alike (each gate capacitor
        over its own input half, pairs twisted at the axis).
-     - recorded run make crossings: thr at 100 mV with res and cap wcs against ff devices, 1.41
-       mV, and bcs against ss devices, 1.39 mV (limit 4 mV)
+     - recorded run make crossings (2026-12-26, 06:02 UTC): thr at 100 mV with res and cap wcs
+       against ff devices, 1.42 mV, and bcs against ss devices, 1.96 mV (limit 4 mV)
    * - R23
      - D's load in tcq was a flip-flop pin and 5 fF, and the route to the logic lay outside the
        extraction.
@@ -248,8 +256,11 @@ Findings
        and the three drift runs ran through with both; the cal run was tried at xtrtol 5 alone and
        at 7 with minbreak, and ran through each time.
      - recorded run make drift (40 cal runs, none stopped); the signoff runs in CI (none stopped
-       in two runs of 72 simulations); but two of the 20 whole-slicer runs of make
-       slicer-residuals (tt, seeds 5 and 9) still stopped the same way, so the cause is not closed
+       in two runs of 72 simulations); but one of the 20 whole-slicer runs of make
+       slicer-residuals (tt, seed 5; two, seeds 5 and 9, before the stop time moved off the clock
+       edge) still stops the same way, so the cause is not closed. Ending a run on a clock edge
+       was a second cause, at the stop time itself: the design failures, "Benches: a zero timestep
+       at the stop time"
    * - R30
      - CI's run times summed to about 7,750 s with the extracted core in (CI run of 2026-12-26,
        01:13 UTC), over the 7,200 s that two cores allow.
@@ -258,6 +269,17 @@ Findings
        replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
        fifth (run times below).
      - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC
+   * - R31
+     - The re-calibration request's first synchroniser stage fed five copies of the second, one
+       for each group of registers; a request that left the first stage metastable could have
+       released the groups a cycle apart.
+     - medium
+     - The request passes two stages (request, held) and only the settled second stage feeds the
+       copies, now a third stage; the reset release is built the same way. It costs one cycle
+       (79 cycles to cal_done).
+     - rtl: the request cases (during the search, around the last update, during decoding, held
+       and short) with the bench's synchroniser depth at three edges; metastability itself is not
+       simulated
 
 Run times
 ---------

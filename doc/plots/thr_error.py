@@ -33,14 +33,19 @@ def signoff_rows(path):
     return rows
 
 
-def errors(path, pattern, keys):
+def errors(path, pattern, keys, failures=None):
+    """The err_mv of each run in a recorded run's file, by the groups of pattern. A run that failed
+    stops the script, unless failures (a dict) is given, which then counts them by key."""
     found, key = {}, None
     for line in open(path):
         match = re.match(pattern, line)
         if match:
             key = match.groups()
         elif key and line.strip().startswith("failed"):
-            sys.exit(f"{path}: {key} failed: {line.strip()}")
+            if failures is None:
+                sys.exit(f"{path}: {key} failed: {line.strip()}")
+            failures[key] = failures.get(key, 0) + 1
+            key = None
         elif key and line.strip().startswith("err_mv = "):
             found.setdefault(key, []).append(float(line.split("=")[1]))
             key = None
@@ -52,7 +57,8 @@ def errors(path, pattern, keys):
 def main(printout, corners_run, seeds_run, out):
     rows = signoff_rows(printout)
     corners = errors(corners_run, r"^thr_corner_(\w+?)_(\d+)mv: ", [(c, str(v)) for c in CORNERS for v in VREFS])
-    seeds = errors(seeds_run, r"^thr_seed_(ss_cold|ff_hot)_\d+: .* vref=0\.2 ", [("ss_cold",), ("ff_hot",)])
+    failed = {}
+    seeds = errors(seeds_run, r"^thr_seed_(ss_cold|ff_hot)_\d+: .* vref=0\.2 ", [("ss_cold",), ("ff_hot",)], failed)
     for vref in VREFS:
         values = {corner: corners[(corner, str(vref))][0] for corner in CORNERS}
         worst, corner, least = rows[vref]
@@ -60,7 +66,7 @@ def main(printout, corners_run, seeds_run, out):
                 or max(values, key=values.get) != corner):
             sys.exit(f"{vref} mV: the recorded run ({values}) does not give the sign-off run's "
                      f"worst {worst} at {corner} and least {least}")
-    if any(len(values) != 10 for values in seeds.values()):
+    if any(len(values) + failed.get(key, 0) != 10 for key, values in seeds.items()):
         sys.exit(f"{seeds_run}: expected ten seeds at ss_cold and at ff_hot")
 
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
@@ -70,8 +76,10 @@ def main(printout, corners_run, seeds_run, out):
         axes.plot(VREFS, [corners[(corner, str(v))][0] for v in VREFS], "o-", ms=4, color=colours[corner],
                   label=corner)
     for offset, corner in zip((-6, 6), ("ss_cold", "ff_hot")):
-        axes.plot([200 + offset] * 10, seeds[(corner,)], "x", ms=4, color=colours[corner],
-                  label=f"{corner}, 10 seeds")
+        values = seeds[(corner,)]
+        read = f"{len(values)} of 10 seeds" if len(values) < 10 else "10 seeds"
+        axes.plot([200 + offset] * len(values), values, "x", ms=4, color=colours[corner],
+                  label=f"{corner}, {read}")
 
     axes.set_xlabel("reference amplitude Vref (mV, differential peak)")
     axes.set_ylabel("outer threshold |error| (mV)")
@@ -80,7 +88,7 @@ def main(printout, corners_run, seeds_run, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
     axes.set_title("transistors, drawn core extracted: corners checked against the CI run\n"
-                   "2026-12-26 02:31 UTC (recorded run 02:55 UTC); seeds: make thr-seeds", fontsize=8)
+                   "2026-12-26 04:55 UTC (make thr-corners 06:05 UTC); seeds: make thr-seeds", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

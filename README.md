@@ -47,7 +47,7 @@ Calibration runs the three comparators in parallel. Each trim bit is set MSB fir
 flight is discarded, eight decisions are counted and the majority keeps or clears the bit (a tie of
 four clears it). The half-step unit H is off (low) during the search, so that the search rounds,
 and on (high) once the code is final. A final code of 0 or 63 raises `saturated`. CAL falls after
-the last bit and cal_done rises ten cycles later, once the ladder's taps have settled: 78 cycles
+the last bit and cal_done rises ten cycles later, once the ladder's taps have settled: 79 cycles
 from reset release. A request on recal holds the search at its reset values and drops cal_done and
 symbol_valid; the search starts again when recal falls. The decoder registers the count of
 comparators that decided 1 as a Gray-coded symbol (00, 01, 11, 10 from the lowest level) and raises
@@ -55,8 +55,8 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 02:31 UTC (`.ci/run` on a clean clone of
-commit 99271da with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-26, 04:55 UTC (`.ci/run` on a clean clone of
+commit 5292f62 with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
 extracted (capacitance) in every slice and the other blocks as schematics. The datasheet
@@ -64,24 +64,24 @@ extracted (capacitance) in every slice and the other blocks as schematics. The d
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 1.32 mV (ff_hot seed 10); 40 of 40 within 2 mV | yes |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 1.40 mV (ff_hot seed 4); 40 of 40 within 2 mV | yes |
 | offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -0.96 to +0.71 mV | |
 | untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.94, 4.87 mV | |
 | trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.4, 15.4, 20.7, 36.2 mV | no at ss_cold (-1.97 mV), pending |
-| outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
-| outer threshold error, Vref 100 mV | 4 mV | 1.81 mV (ss_hot) | yes |
+| outer threshold error, Vref 50 mV | 3 mV | 0.91 mV (ss_hot) | yes |
+| outer threshold error, Vref 100 mV | 4 mV | 1.53 mV (ss_hot) | yes |
 | outer threshold error, Vref 200 mV | 6 mV | 2.82 mV (ss_cold) | yes |
 | clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold) | no, pending |
 | clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
 | kickback at the input, top PAM4 level (stretch) | 5 mV | 7.15 mV (ss_cold) | no, pending |
 | PAM4 errors, 64 symbols after calibration, tt | 0 | 0 | yes |
 | PAM4 errors, every corner | 0 | 0 | yes |
-| cycles from reset release to cal_done | 100 | 78 | yes |
+| cycles from reset release to cal_done | 100 | 79 | yes |
 | power at tt, 1 GHz, decoding | 2 mW | 1.93 mW | yes |
 | input-referred noise (an estimate from .noise) | 1.5 mV | 0.89 mV (ff_hot) | yes |
-| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.36 mV (ss_hot; 0.10 mV at best) | yes |
+| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.37 mV (ss_hot; 0.11 mV at best) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
-| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; -0.056 ns (slow Liberty corner); +0.123 ns | route and hold yes; setup no, pending |
+| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; +0.032 ns (slow Liberty corner); +0.121 ns (fast) | yes |
 | core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
@@ -122,6 +122,7 @@ The recorded runs, outside CI, simulate the extracted core (build/extracted/core
 | target | what it runs |
 |---|---|
 | `make crossings` | tcq, trim, noise and thr at 100 mV at the crossings of the supply and temperature ranges and of the passives against the transistors |
+| `make thr-corners` | thr at 50, 100 and 200 mV at the sign-off corners, no mismatch (the datasheet's threshold curve) |
 | `make thr-seeds` | thr at 200 mV over ten mismatch seeds at ss_cold and ff_hot |
 | `make drift` | cal at -20 C and at 100 C, each code then held and measured at the other end, ten seeds at tt |
 | `make slicer-residuals` | the whole slicer's three residuals over ten seeds at tt and ss_cold |

@@ -299,3 +299,15 @@ A fourth try, which folded the majority into a per-bit clearing strobe, failed b
 majority's logic then drove six registers through a buffer; it was dropped. The synchroniser
 stage adds one cycle to the calibration (79 cycles in the RTL bench); the RTL bench's
 synchroniser depth follows the design (three edges).
+
+## Benches: a zero timestep at the stop time
+
+After the controller's synchroniser grew by a stage (see the flow's setup above), two thr runs of
+make thr-seeds (ss_cold, seeds 5 and 6; 2026-12-26, 05:40 UTC) stopped at 136.55 ns, the stop
+time, with "Timestep too small; timestep = 0: trouble with node clk". Every long bench ended its
+transient exactly on a rising clock edge, where the clock's breakpoint and the stop time meet;
+whether ngspice is then left a zero step depends on how the time sums round, so any change to the
+run's events could bring it out. Fix: thr, cal, pam4, trim, residuals and the model's block and
+slicer decks end a quarter period after the edge; the measurement scripts already drop the last
+clock edge as unfinished, so they read the same decisions. tcq, kick and core_tcq, short and
+without the logic, keep their ends (their measurement would take one edge more).
