@@ -233,7 +233,7 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-26, 04:55 UTC on a clean clone (commit 5292f62), verdict SIGNOFF OPEN; its signoff part
+  2026-12-26, 06:37 UTC on a clean clone (commit 3f1b9a0), verdict SIGNOFF OPEN; its signoff part
   and table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
   SIGNOFF OPEN (core_clk_to_q on the pending list).
@@ -420,7 +420,7 @@ schematics.
    * - Model threshold positions against the transistors (model against transistors at the
        model's codes, worst of the three comparators)
      - 1.5 mV
-     - 0.37 mV (0.11 mV at best)
+     - 0.37 mV (0.10 mV at best)
      - ss_hot
      - model and extracted
      - slicer sign-off

@@ -42,7 +42,7 @@ Findings
        decision in flight at any change of its outputs.
      - rtl (pipeline model in the bench); cal and pam4 with the kit flip-flop's delays in d_cosim;
        flow_setup and flow_hold with D's window from clock to D in the constraints (CI run of
-       2026-12-26, 04:55 UTC: +0.032 ns setup at the slow Liberty corner, +0.121 ns hold)
+       2026-12-26, 06:37 UTC: +0.032 ns setup at the slow Liberty corner, +0.121 ns hold)
    * - R4
      - 1 GHz leaves about 0.4 ns of gates at the slow Liberty corner.
      - medium
@@ -50,7 +50,7 @@ Findings
        still missed setup by 0.056 ns: a third synchroniser stage per register group, copies of
        every register that drove more than a few gates, and a thermometer vote counter closed it
        (design failures, "flow: setup missed by 0.056 ns at the slow Liberty corner").
-     - flow_setup (CI run of 2026-12-26, 04:55 UTC: +0.032 ns); pam4.cal_cycles (79)
+     - flow_setup (CI run of 2026-12-26, 06:37 UTC: +0.032 ns); pam4.cal_cycles (79)
    * - R5
      - A sign-only search leaves up to a full step; the trim's strength spreads over corners; m=
        copies share one mismatch draw.
@@ -181,7 +181,7 @@ Findings
        cal_done ten cycles after CAL falls (79 cycles in all). thr starts its searches at cal_done
        and reads both histories at both outer thresholds; it prints the dip and what is left of
        it at cal_done.
-     - thr at every corner and reference (CI run of 2026-12-26, 04:55 UTC): dip 1.4 to 9.0 mV at the
+     - thr at every corner and reference (CI run of 2026-12-26, 06:37 UTC): dip 1.4 to 9.0 mV at the
        first landing of the gates, 0.2 to 1.2 mV left at cal_done; outer thresholds within 0.91
        mV at 50 mV, 1.53 mV at 100 mV and 2.82 mV at 200 mV (limits 3, 4 and 6 mV)
    * - R22
@@ -268,7 +268,8 @@ Findings
      - Searches in place of sweeps were already in; the flip-flops that loaded D and DB are
        replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
        fifth (run times below).
-     - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC
+     - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC, and about 6,100
+       s in the final CI run of 2026-12-26, 06:37 UTC
    * - R31
      - The re-calibration request's first synchroniser stage fed five copies of the second, one
        for each group of registers; a request that left the first stage metastable could have
@@ -341,9 +342,21 @@ to 67 s (2,418 s), thr 12 x 166 to 185 s (2,115 s), pam4 4 x 174 to 180 s (707 s
 kick 61 s, tcq 35 s, noise 24 s, and, from their folders' file times, the model, the flow and the
 planted faults 521 s (the flow 147 s); with pytest (44 s) and the core's sign-off, about 6,050 s in
 all, under the 7,200 s budget.
-The final CI run of 2026-12-26, 03:17 UTC (commit 3b7a91a, 17 minutes, nothing else running) summed
+The CI run of 2026-12-26, 03:17 UTC (commit 3b7a91a, 17 minutes, nothing else running) summed
 about 6,390 s over its sign-off run folders (start at each run's deck or command, end at its last
 file) plus 45 s of pytest, also under the budget.
+
+The CI run of 2026-12-26, 04:55 UTC (commit 5292f62, 21 minutes, nothing else running), the first
+with the controller that meets setup, summed about 7,100 s over its run folders plus 51 s of
+pytest: just under the budget. Its runs were slower across the board (thr 195 to 251 s); the same
+twelve thr runs, eight at a time with nothing else running, took 165 to 185 s forty minutes later
+(make thr-corners, 06:05 UTC), which points to the machine rather than the design.
+
+The final CI run of 2026-12-26, 06:37 UTC (commit 3f1b9a0, 18 minutes, nothing else running), taken
+the same way: cal 40 x 55 to 68 s (2,415 s), thr 12 x 176 to 187 s (2,189 s), pam4 4 x 165 to 171 s
+(669 s), the flow 227 s, the model 4 x 41 to 52 s (186 s), trim 113 s, kick 66 s, tcq 36 s, noise
+23 s, the planted faults 117 s, the core's runs 11 s: 6,052 s, with pytest (42 s) about 6,100 s,
+under the 7,200 s budget.
 
 Trim strength
 -------------

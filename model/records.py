@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import slicer_model as model
 
 # untrimmed offset sigma over 10 seeds, one slice, transistors: the stretch rows untrimmed_sigma_*
-# of the CI runs of 2026-12-26 01:13 and 04:55 UTC, the same to the last digit (doc/runs/signoff_slicer.txt)
+# of the CI runs of 2026-12-26 01:13, 04:55 and 06:37 UTC, the same to the last digit (doc/runs/signoff_slicer.txt)
 OFFSET_SIGMA_MV = {"tt": 4.565, "ss_cold": 4.343, "ss_hot": 4.941, "ff_hot": 4.872}
 PARTS = 20000
 SEED = 1

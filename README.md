@@ -55,8 +55,8 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 04:55 UTC (`.ci/run` on a clean clone of
-commit 5292f62 with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-26, 06:37 UTC (`.ci/run` on a clean clone of
+commit 3f1b9a0 with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
 extracted (capacitance) in every slice and the other blocks as schematics. The datasheet
@@ -79,7 +79,7 @@ extracted (capacitance) in every slice and the other blocks as schematics. The d
 | cycles from reset release to cal_done | 100 | 79 | yes |
 | power at tt, 1 GHz, decoding | 2 mW | 1.93 mW | yes |
 | input-referred noise (an estimate from .noise) | 1.5 mV | 0.89 mV (ff_hot) | yes |
-| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.37 mV (ss_hot; 0.11 mV at best) | yes |
+| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.37 mV (ss_hot; 0.10 mV at best) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; +0.032 ns (slow Liberty corner); +0.121 ns (fast) | yes |
 | core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
