@@ -58,10 +58,11 @@ module slicer_ctrl #(parameter int N = 3, parameter int BITS = 6, parameter int 
 
   // re-calibration request synchroniser (request, then held); while the request is high every
   // register of the search is held at its reset value, and the search starts again when it falls.
-  // A third stage is repeated for each group of registers that it clears (the search, the slot
-  // ring, the strobes, each comparator), since one register driving them all leaves too little of
-  // the cycle at the slow corner; keep stops synthesis from merging the copies. The copies sample
-  // the settled second stage, never the first, so they cannot part on a metastable request.
+  // A third stage is repeated for each group of registers that it clears (the search, the end of
+  // the search and the decoder's flags, the slot ring, the strobes, each comparator), since one
+  // register driving them all leaves too little of the cycle at the slow corner; keep stops
+  // synthesis from merging the copies. The copies sample the settled second stage, never the
+  // first, so they cannot part on a metastable request.
   logic request;
   logic held;
   logic restart;
@@ -171,9 +172,9 @@ module slicer_ctrl #(parameter int N = 3, parameter int BITS = 6, parameter int 
 
   // stopped rises with cal_done and stops the vote counters
   always_ff @(posedge clk or negedge reset_ring_n)
-    if (!reset_ring_n)   stopped <= 1'b0;
+    if (!reset_ring_n)    stopped <= 1'b0;
     else if (restart_end) stopped <= 1'b0;
-    else if (!searching) stopped <= stopped || slot[SETTLE];
+    else if (!searching)  stopped <= stopped || slot[SETTLE];
 
   // the search runs with h low and truncates, leaving each threshold up to a step below zero;
   // h then lifts it by half a step
