@@ -268,8 +268,9 @@ Findings
      - Searches in place of sweeps were already in; the flip-flops that loaded D and DB are
        replaced by the two devices of the flip-flop that D drives, which cuts every bench by a
        fifth (run times below).
-     - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC, and about 6,100
-       s in the final CI run of 2026-12-26, 06:37 UTC
+     - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC, and 6,100 to
+       7,150 s in the CI runs of 04:55, 06:37 and 07:02 UTC (the last two with the same design
+       and benches, 6,100 and 7,070 s), as this machine's speed varies
    * - R31
      - The re-calibration request's first synchroniser stage fed five copies of the second, one
        for each group of registers; a request that left the first stage metastable could have
@@ -352,11 +353,19 @@ pytest: just under the budget. Its runs were slower across the board (thr 195 to
 twelve thr runs, eight at a time with nothing else running, took 165 to 185 s forty minutes later
 (make thr-corners, 06:05 UTC), which points to the machine rather than the design.
 
-The final CI run of 2026-12-26, 06:37 UTC (commit 3f1b9a0, 18 minutes, nothing else running), taken
+The CI run of 2026-12-26, 06:37 UTC (commit 3f1b9a0, 18 minutes, nothing else running), taken
 the same way: cal 40 x 55 to 68 s (2,415 s), thr 12 x 176 to 187 s (2,189 s), pam4 4 x 165 to 171 s
 (669 s), the flow 227 s, the model 4 x 41 to 52 s (186 s), trim 113 s, kick 66 s, tcq 36 s, noise
 23 s, the planted faults 117 s, the core's runs 11 s: 6,052 s, with pytest (42 s) about 6,100 s,
 under the 7,200 s budget.
+
+The final CI run of 2026-12-26, 07:02 UTC (commit b383d8a, which changed only comments and the
+planted patch's line numbers; 20 minutes, nothing else running) gave the same table and ran slower
+again: cal 40 x 59 to 88 s (2,744 s), thr 12 x 193 to 236 s (2,632 s), pam4 4 x 191 to 197 s
+(778 s), the flow 243 s, the model 204 s, trim 148 s, kick 73 s, tcq 41 s, noise 23 s, the faults
+124 s, the core's runs 11 s: 7,022 s, with pytest (47 s) about 7,070 s. The same runs thus sum to
+6,100 to 7,150 s on this machine from one hour to the next; at the slow end the margin to the
+7,200 s budget is about 2%.
 
 Trim strength
 -------------
