@@ -311,3 +311,14 @@ run's events could bring it out. Fix: thr, cal, pam4, trim, residuals and the mo
 slicer decks end a quarter period after the edge; the measurement scripts already drop the last
 clock edge as unfinished, so they read the same decisions. tcq, kick and core_tcq, short and
 without the logic, keep their ends (their measurement would take one edge more).
+
+## thr-seeds: one search refused at ss_cold, seed 8
+
+In make thr-seeds of 2026-12-26 (05:40 and 06:11 UTC, the controller that meets setup), the run at
+ss_cold, seed 8 gives no figure: in the search of the lower threshold after a 0, the first trial,
+five cycles after cal_done, stayed undecided 0.5 mV below the highest trial decided 0, so the
+undecided trials spread over 1.0 mV, and the measurement (meas/record.py) refuses spreads over the
+0.5 mV of a metastable zone. With the controller before it, one cycle earlier, the same seed read
+within the limit. Likely cause, not shown: the first trials still see the taps recovering from
+CAL's fall (thr.tap_left_mv reads up to 1.2 mV at cal_done). Not fixed: the run stays in
+doc/runs/thr_seeds.txt as a listed miss; the 0.5 mV rule is kept.
