@@ -270,7 +270,8 @@ Findings
        fifth (run times below).
      - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC, and 6,100 to
        7,150 s in the CI runs of 04:55, 06:37 and 07:02 UTC (the last two with the same design
-       and benches, 6,100 and 7,070 s), as this machine's speed varies
+       and benches, 6,100 and 7,070 s), and 8,330 s, over the budget, in the run of 07:25 UTC with
+       the same design again, as this machine's speed varies; open
    * - R31
      - The re-calibration request's first synchroniser stage fed five copies of the second, one
        for each group of registers; a request that left the first stage metastable could have
@@ -366,6 +367,16 @@ again: cal 40 x 59 to 88 s (2,744 s), thr 12 x 193 to 236 s (2,632 s), pam4 4 x 
 124 s, the core's runs 11 s: 7,022 s, with pytest (47 s) about 7,070 s. The same runs thus sum to
 6,100 to 7,150 s on this machine from one hour to the next; at the slow end the margin to the
 7,200 s budget is about 2%.
+
+The CI run of 2026-12-26, 07:25 UTC (commit 3b9e2f0, which added only a note to the design
+failures; 23 minutes, nothing else running) gave the same table again, but summed 8,265 s over its
+run folders and 66 s of pytest, about 8,330 s: over the 7,200 s budget. cal took 40 x 71 to 98 s
+(3,314 s), thr 12 x 233 to 263 s (3,032 s), pam4 4 x 237 to 248 s (976 s), the flow 251 s, the
+model 248 s, trim 127 s, the faults 127 s, kick 94 s, tcq 48 s, noise 29 s, the core's runs 17 s.
+Every bench was 30 to 40% slower than at 06:37 UTC with the same design and decks, so the machine's
+speed sets whether the budget holds; at the speed of the 06:37 run the sum is 6,100 s. The budget
+is missed in this run and stands open: to hold it at the slow end the benches must take about a
+quarter less time (cal and thr are three quarters of it).
 
 Trim strength
 -------------
