@@ -7,8 +7,9 @@ module cal_harness (
   input  logic [9:0]  in,   // clk, step, d, hold, held[5:0]
   output logic [25:0] out   // cal, h, code[5:0], ready, noise, line, far, high, dac[9:0], phase[2:0]
 );
-  localparam int WIDE = 10;
-  localparam int NARROW = 7;
+  localparam int DAC = 10;     // the bench dac's code, by lsb about its middle
+  localparam int WIDE = 9;     // the untrimmed search, by two lsb over the dac's whole window
+  localparam int NARROW = 7;   // the residual and common-mode searches, by lsb about the middle
   localparam int UNTRIMMED = 2;
   localparam int RELEASE = UNTRIMMED + 2 * WIDE;
 
@@ -43,7 +44,7 @@ module cal_harness (
   logic [2:0]  decided = IDLE;
   logic        begun = 1'b0;
   logic        far = 1'b1, high = 1'b0;
-  logic [WIDE-1:0] dac = '0;
+  logic [DAC-1:0]  dac = '0;
   logic [2:0]  phase = '0;
 
   logic [WIDE-1:0]   untrimmed;
@@ -102,9 +103,9 @@ module cal_harness (
     far <= next == LOW || next == HIGH;
     high <= next == HIGH;
     case (next)
-      UNTRIMMED0: dac <= untrimmed;
-      USE0, USE1, COMMON0, COMMON1: dac <= WIDE'(1 << (WIDE - 1)) - WIDE'(1 << (NARROW - 1)) + WIDE'(trial[next - 2]);
-      default: dac <= WIDE'(1 << (WIDE - 1));
+      UNTRIMMED0: dac <= {untrimmed, 1'b0};
+      USE0, USE1, COMMON0, COMMON1: dac <= DAC'(1 << (DAC - 1)) - DAC'(1 << (NARROW - 1)) + DAC'(trial[next - 2]);
+      default: dac <= DAC'(1 << (DAC - 1));
     endcase
     phase <= next <= COMMON1 ? next : IDLE;
   end

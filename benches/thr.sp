@@ -20,8 +20,9 @@ rrefn refns refn 50
 vvref vrefv 0 {vref}
 
 * bench dac: an 8-bit trial code by lsb about +-2/3 vref (window +-win, the allowance and 2 mV
-* more), or the conditioning levels +-vref, as the harness's symbol says (0 idle, 1 and 2 upper
-* trials, 3 and 4 lower, 5 above both thresholds, 6 below); it moves 200 ps after the step clock falls
+* more), which the searches step by two lsb (7 bits), or the conditioning levels +-vref, as the
+* harness's symbol says (0 idle, 1 and 2 upper trials, 3 and 4 lower, 5 above both thresholds, 6
+* below); it moves 200 ps after the step clock falls
 bphase phase 0 v=(4*v(p2)+2*v(p1)+v(p0))/{vdd}
 bfar far 0 v=v(p2)*(v(p1)+v(p0)-2*v(p1)*v(p0)/{vdd})/{vdd}/{vdd}
 bsign sign 0 v=1-2*((1-v(p2)/{vdd})*v(p1)*v(p0)/{vdd}/{vdd} + v(p2)*(1-v(p1)/{vdd})*(1-v(p0)/{vdd})/{vdd}
@@ -73,7 +74,7 @@ croute0 d0 0 16f
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
 * the run ends a quarter period after a clock edge: ending on the edge itself, where the
 * clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
-.tran {per/4} {tedge+136.25*per}
+.tran {per/4} {tedge+130.25*per}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,7 +12,7 @@ import numpy as np
 from record import MeasureError, at, decisions, main, read, search, sweep
 
 BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
-WIDE, NARROW = 10, 7
+WIDE, NARROW = 9, 7
 
 
 def measure(path):

@@ -103,12 +103,14 @@ def search(inputs, decided, chosen, history, count, sources=None):
     threshold outside the window reads as that edge. With sources (the bench dac's own level at each
     edge) the edge is the dac's, since the line may fall short of it at the pins.
     An undecided trial (the comparator still short of a logic level a period after the edge) lies in
-    the comparator's metastable zone, so it marks the crossing: one between the highest 0 and the
-    lowest 1 is dropped; where some lie outside that bracket, the threshold is the middle of the span
-    of the bracket and those trials; a search that met no 0 (or no 1) because its trials at the
-    crossing were undecided reads as the middle of the span of the undecided trials, provided that all
-    lie below its lowest 1 (above its highest 0). A span wider than METASTABLE_MV, or undecided trials
-    on the wrong side of a search with one side only, raise."""
+    the comparator's metastable zone, so it marks the crossing: where all lie between the highest 0
+    and the lowest 1, the threshold is the middle of their span (the harness reads such a trial as
+    either decision and may send its search away from the crossing, which leaves the bracket wide);
+    where some lie outside that bracket, the threshold is the middle of the span of the bracket and
+    those trials; a search that met no 0 (or no 1) because its trials at the crossing were undecided
+    reads as the middle of the span of the undecided trials, provided that all lie below its lowest 1
+    (above its highest 0). A span wider than METASTABLE_MV, or undecided trials on the wrong side of a
+    search with one side only, raise."""
     index = np.nonzero(chosen)[0]
     if len(index) != count:
         raise MeasureError(f"{len(index)} trials in a search of {count}")
@@ -130,8 +132,12 @@ def search(inputs, decided, chosen, history, count, sources=None):
         return (levels.max() if not len(ones) else levels.min()), True
     low, high = sorted((zeros.max(), ones.min()))
     outside = undecided[(undecided < low) | (undecided > high)]
-    if not len(outside):
+    if not len(undecided):
         return (zeros.max() + ones.min()) / 2, False
+    if not len(outside):
+        if np.ptp(undecided) > METASTABLE_MV * 1e-3:
+            raise MeasureError("undecided trials wider apart than a metastable zone")
+        return float((undecided.min() + undecided.max()) / 2), False
     low, high = min(low, outside.min()), max(high, outside.max())
     if high - low > METASTABLE_MV * 1e-3:
         raise MeasureError("an undecided comparator away from the crossing")

@@ -17,7 +17,7 @@ SEARCHES = (
 )
 
 
-BITS = 8
+BITS = 7
 
 
 def measure(path):

@@ -95,7 +95,8 @@ def test_outer_threshold_error_takes_the_worst_search_in_either_order(name, erro
 
 def test_outer_threshold_outside_the_window_reads_as_its_edge_and_fails_the_limit():
     found = figures(thr, "thr_out_of_window.txt")
-    assert found["upper_after0_err_mv"] == pytest.approx(5.0, abs=0.01)
+    # the window's top: trial code 127 of 7 bits by two lsb of 5 mV / 127, that is 126 lsb
+    assert found["upper_after0_err_mv"] == pytest.approx(126 * 5.0 / 127, abs=0.01)
     assert found["err_mv"] > 3.0
 
 
@@ -176,11 +177,19 @@ def test_search_reads_the_bracket_and_the_window_edges():
     assert record.search(inputs, zeros, chosen, 0, 5) == (pytest.approx(0.4e-3), True)
 
 
-def test_search_drops_an_undecided_trial_at_the_crossing_only():
+def test_search_reads_undecided_trials_inside_the_bracket_as_the_crossing():
     inputs = np.array([-9, 0.0, -9, 0.4, -9, 0.2, -9, 0.3, -9, 0.25]) * 1e-3
     chosen = np.arange(10) % 2 == 1
     decided = np.array([0, 0, 0, 1, 0, 0, 0, 1, 0, -1])
     assert record.search(inputs, decided, chosen, 0, 5)[0] == pytest.approx(0.25e-3)
+    # a wide bracket, 0 to 0.4 mV, left by the harness reading undecided trials either way: the
+    # undecided span 0.2 to 0.3 mV is the crossing, not the bracket's middle (0.2 mV)
+    decided = np.array([0, 0, 0, 1, 0, -1, 0, -1, 0, -1])
+    assert record.search(inputs, decided, chosen, 0, 5) == (pytest.approx(0.25e-3), False)
+    # undecided trials 0.7 mV apart inside a bracket: wider than any metastable zone
+    wide = np.array([-9, 0.0, -9, 1.4, -9, 0.2, -9, 0.9, -9, 0.25]) * 1e-3
+    with pytest.raises(record.MeasureError, match="undecided"):
+        record.search(wide, decided, chosen, 0, 5)
     # undecided just beyond the bracket [0.2, 0.3]: the span 0.2 to 0.4 mV is the crossing
     decided = np.array([0, 0, 0, -1, 0, 0, 0, 1, 0, 1])
     assert record.search(inputs, decided, chosen, 0, 5) == (pytest.approx(0.3e-3), False)

@@ -111,10 +111,11 @@ def tcq(name, rise, fall):
 
 def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
     """One slice: untrimmed offset (after a 0), then the residual in use and the offset on the common
-    mode, each (after 0, after 1); the bench's schedule, 10 and 7 bits by 0.08 mV, conditioning +-60 mV."""
+    mode, each (after 0, after 1); the bench's schedule, 9 bits by 0.16 mV and 7 bits by 0.08 mV,
+    conditioning +-60 mV."""
     lsb, far = 0.08e-3, 60e-3
-    opened = Search(10, 0, lsb)
-    schedule = [-far] * 2 + [symbol for _ in range(10) for symbol in (-far, (opened, 1, "d"))]
+    opened = Search(9, 0, 2 * lsb)
+    schedule = [-far] * 2 + [symbol for _ in range(9) for symbol in (-far, (opened, 1, "d"))]
     release = len(schedule)
     schedule += [0.0] * 72
     ready = len(schedule)
@@ -148,13 +149,14 @@ def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
 
 def thr(name, vref, upper, lower, lag=0.0):
     """Whole slicer: the upper and lower thresholds' errors (after 0, after 1) from +-2/3 vref, found by
-    the bench's four interleaved 8-bit searches from cal_done on; the taps dip 4 mV when CAL falls."""
+    the bench's four interleaved 7-bit searches (by two lsb of its 8-bit dac) from cal_done on; the taps
+    dip 4 mV when CAL falls."""
     target, window = 2 * vref / 3, 4e-3 + 0.02 * vref
     lsb = window / 127
-    searches = {key: Search(8, side * target, lsb) for key, side in (("u0", 1), ("u1", 1), ("l0", -1), ("l1", -1))}
+    searches = {key: Search(7, side * target, 2 * lsb) for key, side in (("u0", 1), ("u1", 1), ("l0", -1), ("l1", -1))}
     release, ready = 74, 78
     schedule = [target - window] * ready
-    for _ in range(8):
+    for _ in range(7):
         schedule += [vref, (searches["u1"], 2, "d2"), (searches["l1"], 4, "d0"), -vref, (searches["l0"], 3, "d0"),
                      (searches["u0"], 1, "d2")]
     schedule += [0.0] * 2
