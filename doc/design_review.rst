@@ -224,7 +224,7 @@ Findings
      - The README says H is low during the search and high afterwards; one folder, doc/; thr and
        cal start from .ic on the latches and on the four gates of each slice and from the logic's
        reset values, so the operating point converges by gmin stepping and not by the transient
-       fallback; the untrimmed search uses 10 bits of 0.08 mV (window +-40.9 mV).
+       fallback; the untrimmed search uses 9 bits of 0.16 mV (window +-40.9 mV).
      - the decks thr and cal; their run logs show dynamic gmin stepping completed
    * - R27
      - The drawn core kept part of the last decision at ss_hot: 2.1 to 3.0 mV between the
@@ -244,8 +244,11 @@ Findings
      - medium
      - The measurement reads undecided trials as marking the crossing: the threshold is the middle
        of the span of the bracket and the undecided trials outside it, or of the undecided trials
-       alone in a search with one side only (all on its open side). A span wider than 0.5 mV still
-       fails, as does an undecided trial on the wrong side. pytest cases cover each arrangement.
+       alone where all lie inside the bracket or the search has one side only (all on its open
+       side). A span wider than 0.5 mV still fails, as does an undecided trial on the wrong side.
+       pytest cases cover each arrangement. Reading the bracket's middle where undecided trials lay
+       inside it was itself a fault (design failures, "A search with undecided trials read the
+       middle of a wide bracket").
      - tests/test_meas.py; cal at ss_cold over 10 seeds; recorded run make thr-seeds
    * - R29
      - ngspice stopped runs with "timestep too small" on the drawn core: one cal and one thr run of

@@ -312,7 +312,7 @@ slicer decks end a quarter period after the edge; the measurement scripts alread
 clock edge as unfinished, so they read the same decisions. tcq, kick and core_tcq, short and
 without the logic, keep their ends (their measurement would take one edge more).
 
-## thr-seeds: one search refused at ss_cold, seed 8
+## thr-seeds: one search refused at ss_cold (seed 8, then seed 4)
 
 In make thr-seeds of 2026-12-26 (05:40 and 06:11 UTC, the controller that meets setup), the run at
 ss_cold, seed 8 gives no figure: in the search of the lower threshold after a 0, the first trial,
@@ -321,4 +321,41 @@ undecided trials spread over 1.0 mV, and the measurement (meas/record.py) refuse
 0.5 mV of a metastable zone. With the controller before it, one cycle earlier, the same seed read
 within the limit. Likely cause, not shown: the first trials still see the taps recovering from
 CAL's fall (thr.tap_left_mv reads up to 1.2 mV at cal_done). Not fixed: the run stays in
-doc/runs/thr_seeds.txt as a listed miss; the 0.5 mV rule is kept.
+doc/runs/thr_seeds.txt as a listed miss; the 0.5 mV rule is kept. make thr-seeds again on
+2026-12-26 at 10:34 UTC (trapezoidal integration with xmu 0.45, searches by two lsb, and the search
+rule of "A search with undecided trials read the middle of a wide bracket" below) reads seed 8
+(3.02 mV) but refuses seed 4 at ss_cold: in the search of the lower threshold after a 1, an
+undecided trial lies 0.06 mV below the highest trial decided 0, and the rule for undecided trials
+outside the bracket takes the span of the whole bracket with them; the bracket was 1.02 mV wide,
+since the harness had read an earlier undecided trial as a 1, so the span is 1.08 mV. Open: that
+rule should take the undecided trials' own span, as the rule inside the bracket now does.
+
+## A search with undecided trials read the middle of a wide bracket
+
+Comparing two integration methods on cal at ss_cold (2026-12-26, 09:00 to 09:50 UTC, ten seeds
+each), the untrimmed offset of seed 2 read 2.99 mV with one and 1.47 mV with the other, with the
+same mismatch. The trials showed why: near the crossing the comparator at ss_cold is often still
+undecided a period after the edge, the harness's search reads such a trial as whichever level its
+bridge sees, and so may move away from the crossing; the bracket between the highest trial decided
+0 and the lowest decided 1 then stayed wide (0.04 to 2.91 mV), and meas/record.py dropped the
+undecided trials inside it and read the bracket's middle. Fix: undecided trials inside the bracket
+mark the crossing, and the search reads the middle of their span (a span over the 0.5 mV of a
+metastable zone is refused, as outside the bracket). The same records then read 2.87 and 2.67 mV.
+Two cases in tests/test_meas.py hold the rule (a wide bracket with the undecided trials near one
+end; undecided trials 0.7 mV apart).
+
+## CI: the sum of run times over the budget in the machine's slow hours
+
+The same design and decks summed 6,100 s (CI run of 2026-12-26, 06:37 UTC) to 8,330 s (07:25 UTC)
+of run time, against a budget of 7,200 s. ngspice's own statistics (cal at tt, seed 1) put 88 s of
+a 97 s transient in loading the devices, with about 300 PSP instances a slice (the extracted
+trim arrays are 142 of them, one per unit capacitor) and 50,000 Newton iterations. Fix, without
+touching the circuit: trapezoidal integration in place of gear (a fifth fewer timepoints and
+iterations; against reltol 1e-4, where the two methods agree to 0.01 mV, neither is closer at
+reltol 1e-3: the sign-off configuration's [spice] comment gives the figures), cal's untrimmed
+search by two lsb of its dac (9 bits, 0.16 mV steps, two cycles fewer) and thr's four searches by
+two lsb (7 bits, 0.08 to 0.13 mV steps, six cycles fewer). Not taken: a residual search of 6 bits
+(8 cycles fewer in cal), which would halve the resolution of the tightest row's figure; and trim
+arrays drawn with fewer, wider devices, which would cut every bench by about a third (m=N in place
+of the units ran a cal run in 75 s against 118 s) but trade the unit capacitors' matching for
+simulation time.
