@@ -233,17 +233,23 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-26, 06:37 UTC on a clean clone (commit 3f1b9a0), verdict SIGNOFF OPEN; its signoff part
+  2026-12-26, 11:06 UTC on a clean clone (commit 8b77a7b), verdict SIGNOFF OPEN; its signoff part
   and table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
   SIGNOFF OPEN (core_clk_to_q on the pending list).
 - The model bench at each corner, ``signoff sim signoff/slicer.toml model --corner CORNER``
   (2026-12-26, 06:05 to 06:09 UTC), after the benches' stop time moved a quarter period off the
   clock edge (design failures, "Benches: a zero timestep at the stop time"); its parameter files
-  are in doc/runs and feed make model-records.
-- The recorded runs ``make thr-corners``, ``make thr-seeds`` and ``make slicer-residuals``
-  (2026-12-26, from 06:05 UTC), ``make drift`` (05:55 UTC) and ``make crossings`` (06:02 UTC), all
-  with the controller and benches of this release, and the run of tcq against overdrive
+  are in doc/runs and feed make model-records, which ran again on 2026-12-26 at 11:44 UTC with the
+  untrimmed offset sigma of the CI run above.
+- The recorded run ``make thr-corners`` (2026-12-26, 11:46 UTC), with the benches of this release.
+- The recorded runs ``make thr-seeds`` and ``make slicer-residuals`` (2026-12-26, from 06:05 UTC),
+  ``make drift`` (05:55 UTC) and ``make crossings`` (06:02 UTC), with the controller of this
+  release but made before cal's untrimmed search and thr's searches went to steps of two lsb and
+  before a search read undecided trials inside its bracket as the crossing (design failures, "A
+  search with undecided trials read the middle of a wide bracket"); not made again for this
+  release. At ss_cold their readings of searches with undecided trials may differ from this
+  release's by up to the width of a search's bracket. And the run of tcq against overdrive
   (2026-12-26, 01:44 UTC), made while kit flip-flops still loaded D and DB (in a paired run at
   ss_cold the change moved clock to D by 0.1 ps). Their commands and figures are kept in doc/runs.
 
@@ -265,36 +271,36 @@ schematics.
      - Met
    * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
      - 2 mV
-     - 1.40 mV (40 of 40 within 2 mV)
-     - ff_hot, seed 4
+     - 1.56 mV (40 of 40 within 2 mV)
+     - ff_hot, seed 6
      - extracted
      - slicer sign-off
      - yes
    * - Untrimmed offset, sigma of 10 seeds
      - printed
-     - 4.94 mV (4.57, 4.34, 4.94, 4.87)
+     - 4.95 mV (4.57, 4.61, 4.95, 4.89)
      - ss_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
    * - Trim reach from mid-code to the nearer end
      - 4 sigma (goal)
-     - 15.4 mV, 1.97 mV short of four sigma
+     - 15.5 mV, 2.88 mV short of four sigma
      - ss_cold
      - extracted
      - slicer sign-off
      - open
    * - Offset on the common mode less offset in use (cal.cm_shift_mv)
      - printed
-     - -0.96 to +0.71 mV
-     - ff_hot, ss_hot
+     - -1.04 to +0.64 mV
+     - ff_hot
      - extracted
      - slicer sign-off
      -
    * - Outer threshold error, Vref 50 mV
      - 3 mV
-     - 0.91 mV
-     - ss_hot
+     - 1.05 mV
+     - ss_cold
      - extracted
      - slicer sign-off
      - yes
@@ -307,8 +313,8 @@ schematics.
      - yes
    * - Outer threshold error, Vref 200 mV
      - 6 mV
-     - 2.82 mV
-     - ss_cold
+     - 2.75 mV
+     - ss_hot
      - extracted
      - slicer sign-off
      - yes
@@ -427,7 +433,7 @@ schematics.
      - yes
    * - Calibration residual over 20000 parts a corner (the model's)
      - printed
-     - sigma 0.26 to 0.51 mV, worst 2.88 mV (13 of 20000 saturated at ss_cold)
+     - sigma 0.26 to 0.51 mV, worst 4.75 mV (26 of 20000 saturated at ss_cold)
      - ss_cold
      - model
      - make model-records
@@ -465,7 +471,7 @@ its title.
    seed 8 gave no figure, see the results). The slicer sign-off
    run prints only the worst corner and the range at each reference, so the
    twelve corner points come from a recorded run of the same bench at the same corners (make
-   thr-corners, 2026-12-26, 06:05 UTC), which the script checks against the sign-off run's worst and
+   thr-corners, 2026-12-26, 11:46 UTC), which the script checks against the sign-off run's worst and
    least figures.
    Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
 

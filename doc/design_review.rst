@@ -263,7 +263,10 @@ Findings
        slicer-residuals (tt, seed 5; two, seeds 5 and 9, before the stop time moved off the clock
        edge) still stops the same way, so the cause is not closed. Ending a run on a clock edge
        was a second cause, at the stop time itself: the design failures, "Benches: a zero timestep
-       at the stop time"
+       at the stop time". Trapezoidal integration stopped more runs the same way (4 of 108 and, with
+       xmu 0.45, 4 of 92 recorded runs, against gear's 1 of 108), and a larger Newton limit did not
+       help: Newton fails at the smallest step (design failures, "CI: the sum of run times over the
+       budget in the machine's slow hours")
    * - R30
      - CI's run times summed to about 7,750 s with the extracted core in (CI run of 2026-12-26,
        01:13 UTC), over the 7,200 s that two cores allow.
@@ -274,7 +277,10 @@ Findings
      - the run times below: about 6,050 s in the CI run of 2026-12-26, 02:58 UTC, and 6,100 to
        7,150 s in the CI runs of 04:55, 06:37 and 07:02 UTC (the last two with the same design
        and benches, 6,100 and 7,070 s), and 8,330 s, over the budget, in the run of 07:25 UTC with
-       the same design again, as this machine's speed varies; open
+       the same design again, as this machine's speed varies. Then cal's untrimmed search and
+       thr's searches by two lsb (kept) and trapezoidal integration (dropped: it stopped more runs;
+       design failures, "CI: the sum of run times over the budget in the machine's slow hours");
+       the CI run of 11:06 UTC summed about 12,050 s on a slower machine still; open
    * - R31
      - The re-calibration request's first synchroniser stage fed five copies of the second, one
        for each group of registers; a request that left the first stage metastable could have
@@ -419,3 +425,15 @@ its step (trim), in the CI run of 2026-12-26, 02:31 UTC on the drawn core:
 The goal trim_cover_margin_mv is the worst of the last column, -1.97 mV at ss_cold, and stands on the
 pending list with its reasons (R25). The trim is 2.35 times stronger at ff_hot than at ss_cold. (The
 CI run of 01:13 UTC, with kit flip-flops on D and DB, read 15.6 mV and -1.77 mV at ss_cold.)
+
+The CI run of 2026-12-26, 11:06 UTC (commit 8b77a7b: cal's untrimmed search and thr's searches by
+two lsb, undecided trials inside a search's bracket read as its crossing, gear; 33 minutes of wall
+time, nothing else running) was green, both configurations SIGNOFF OPEN, and summed 11,986 s over
+its run folders and 65 s of pytest, about 12,050 s: cal 40 x 107 to 174 s (5,174 s), thr 12 x 317 to
+359 s (4,054 s), pam4 4 x 320 to 372 s (1,352 s), the flow 392 s, the model 357 s, trim 237 s, the
+faults 155 s, kick 119 s, tcq 81 s, noise 46 s, the core's runs 17 s. Each bench ran about 1.5 times
+as long as at 07:25 UTC and about twice as long as at 06:37 UTC, though cal and thr now take two and
+six cycles fewer: the machine itself was slower (the design failures give a paired comparison).
+The budget is missed in this run and stays open. The cuts tried and those left (the largest being
+fewer device instances in the extracted trim arrays, about 142 of the 300 in each slice) are in
+the design failures, "CI: the sum of run times over the budget in the machine's slow hours".

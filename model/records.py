@@ -19,8 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import slicer_model as model
 
 # untrimmed offset sigma over 10 seeds, one slice, transistors: the stretch rows untrimmed_sigma_*
-# of the CI runs of 2026-12-26 01:13, 04:55 and 06:37 UTC, the same to the last digit (doc/runs/signoff_slicer.txt)
-OFFSET_SIGMA_MV = {"tt": 4.565, "ss_cold": 4.343, "ss_hot": 4.941, "ff_hot": 4.872}
+# of the CI run of 2026-12-26 11:06 UTC (doc/runs/signoff_slicer.txt), the first with the untrimmed
+# search by 0.16 mV and undecided trials inside a search's bracket read as its crossing
+OFFSET_SIGMA_MV = {"tt": 4.567, "ss_cold": 4.606, "ss_hot": 4.949, "ff_hot": 4.886}
 PARTS = 20000
 SEED = 1
 

@@ -88,7 +88,8 @@ def main(printout, corners_run, seeds_run, out):
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
     axes.set_title("transistors, drawn core extracted: corners checked against the CI run\n"
-                   "2026-12-26 06:37 UTC (make thr-corners 06:05 UTC); seeds: make thr-seeds", fontsize=8)
+                   "2026-12-26 11:06 UTC (make thr-corners 11:46 UTC); seeds: make thr-seeds\n"
+                   "06:11 UTC, before the searches went to two lsb", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -55,8 +55,8 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 06:37 UTC (`.ci/run` on a clean clone of
-commit 3f1b9a0 with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-26, 11:06 UTC (`.ci/run` on a clean clone of
+commit 8b77a7b with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
 extracted (capacitance) in every slice and the other blocks as schematics. The datasheet
@@ -64,13 +64,13 @@ extracted (capacitance) in every slice and the other blocks as schematics. The d
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 1.40 mV (ff_hot seed 4); 40 of 40 within 2 mV | yes |
-| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -0.96 to +0.71 mV | |
-| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.34, 4.94, 4.87 mV | |
-| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.4, 15.4, 20.7, 36.2 mV | no at ss_cold (-1.97 mV), pending |
-| outer threshold error, Vref 50 mV | 3 mV | 0.91 mV (ss_hot) | yes |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 1.56 mV (ff_hot seed 6); 40 of 40 within 2 mV | yes |
+| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.64 mV | |
+| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.61, 4.95, 4.89 mV | |
+| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.4, 15.5, 20.6, 36.2 mV | no at ss_cold (-2.88 mV), pending |
+| outer threshold error, Vref 50 mV | 3 mV | 1.05 mV (ss_cold) | yes |
 | outer threshold error, Vref 100 mV | 4 mV | 1.53 mV (ss_hot) | yes |
-| outer threshold error, Vref 200 mV | 6 mV | 2.82 mV (ss_cold) | yes |
+| outer threshold error, Vref 200 mV | 6 mV | 2.75 mV (ss_hot) | yes |
 | clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold) | no, pending |
 | clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
 | kickback at the input, top PAM4 level (stretch) | 5 mV | 7.15 mV (ss_cold) | no, pending |

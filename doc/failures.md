@@ -323,11 +323,12 @@ within the limit. Likely cause, not shown: the first trials still see the taps r
 CAL's fall (thr.tap_left_mv reads up to 1.2 mV at cal_done). Not fixed: the run stays in
 doc/runs/thr_seeds.txt as a listed miss; the 0.5 mV rule is kept. make thr-seeds again on
 2026-12-26 at 10:34 UTC (trapezoidal integration with xmu 0.45, searches by two lsb, and the search
-rule of "A search with undecided trials read the middle of a wide bracket" below) reads seed 8
-(3.02 mV) but refuses seed 4 at ss_cold: in the search of the lower threshold after a 1, an
+rule of "A search with undecided trials read the middle of a wide bracket" below; its records were
+not kept, since the integration method was dropped) read seed 8 (3.02 mV) but refused seed 4 at
+ss_cold: in the search of the lower threshold after a 1, an
 undecided trial lies 0.06 mV below the highest trial decided 0, and the rule for undecided trials
 outside the bracket takes the span of the whole bracket with them; the bracket was 1.02 mV wide,
-since the harness had read an earlier undecided trial as a 1, so the span is 1.08 mV. Open: that
+since the harness had read an earlier undecided trial as a 1, so the span was 1.08 mV. Open: that
 rule should take the undecided trials' own span, as the rule inside the bracket now does.
 
 ## A search with undecided trials read the middle of a wide bracket
@@ -348,14 +349,24 @@ end; undecided trials 0.7 mV apart).
 
 The same design and decks summed 6,100 s (CI run of 2026-12-26, 06:37 UTC) to 8,330 s (07:25 UTC)
 of run time, against a budget of 7,200 s. ngspice's own statistics (cal at tt, seed 1) put 88 s of
-a 97 s transient in loading the devices, with about 300 PSP instances a slice (the extracted
-trim arrays are 142 of them, one per unit capacitor) and 50,000 Newton iterations. Fix, without
-touching the circuit: trapezoidal integration in place of gear (a fifth fewer timepoints and
-iterations; against reltol 1e-4, where the two methods agree to 0.01 mV, neither is closer at
-reltol 1e-3: the sign-off configuration's [spice] comment gives the figures), cal's untrimmed
-search by two lsb of its dac (9 bits, 0.16 mV steps, two cycles fewer) and thr's four searches by
-two lsb (7 bits, 0.08 to 0.13 mV steps, six cycles fewer). Not taken: a residual search of 6 bits
-(8 cycles fewer in cal), which would halve the resolution of the tightest row's figure; and trim
-arrays drawn with fewer, wider devices, which would cut every bench by about a third (m=N in place
-of the units ran a cal run in 75 s against 118 s) but trade the unit capacitors' matching for
-simulation time.
+a 97 s transient in loading the devices: about 300 PSP instances a slice, of which the extracted
+trim arrays are 142 (one per unit capacitor, dummies included), over 50,000 Newton iterations.
+Tried in this stop (bench runs of 2026-12-26, 08:25 to 11:05 UTC):
+1. Trapezoidal integration in place of gear: a fifth fewer timepoints and Newton iterations, and as
+   close to a reltol 1e-4 run as gear (cal at ss_cold, seed 7: the reference read an untrimmed
+   offset of 5.37 mV and a residual of 0.41 mV with either method; trapezoidal with xmu 0.45 at
+   reltol 1e-3 read 5.29 and 0.44 mV, gear 5.77 and 0.66 mV). Dropped: it stopped more long runs
+   with the collapsed timestep of R29 (pure trapezoidal 4 of 108 recorded runs, xmu 0.45 4 of 92,
+   against gear's 1 of 108 in the same targets), and a run that stops fails CI. The stops came at
+   different runs under each setting and any small change of setting moved them, and raising the
+   Newton limit (itl4 30 and 100) did not help: Newton fails to converge at the smallest step.
+2. Shorter searches where the resolution is not the figure's limit: cal's untrimmed search by two
+   lsb of its dac (9 bits, 0.16 mV steps, two cycles fewer) and thr's four searches by two lsb (7
+   bits, 0.08 to 0.13 mV steps, six cycles fewer): kept, about 5% of the sum.
+Not taken: a residual search of 6 bits (8 cycles fewer in cal), which would halve the resolution of
+the tightest row's figure; and trim arrays drawn with fewer, wider devices, which would cut every
+bench by about a third (the units merged as m=N ran a cal run in 75 s against 118 s side by side)
+but trade the unit capacitors' matching for simulation time. The machine's speed also moved by
+far more than the cut: the twelve thr runs of make thr-corners, eight at a time with gear, took 179
+to 205 s at 06:05 UTC and 301 to 386 s at 11:46 UTC with six cycles fewer, and the CI run of 11:06
+UTC summed about 12,050 s (the design review's run times). Open.
