@@ -21,8 +21,8 @@ xladder refp refn t5 t3 t1 0 ladder
 
 * bench dac: a 10-bit code about 0 by lsb (window +-40.9 mV, which the untrimmed search steps by two
 * lsb; the residual and common-mode searches use 7 bits of it by lsb, +-5.0 mV), or the conditioning
-* levels +-far. It moves 200 ps after the step clock
-* falls, and drives the line, or the source ahead of VCMP while CAL is forced high.
+* levels +-far. It moves 200 ps after the step clock falls, and drives the line, or the source ahead
+* of VCMP while CAL is forced high.
 bdac dac 0 v=v(far)/{vdd}*(2*v(high)/{vdd}-1)*{far} + (1-v(far)/{vdd})*{lsb}*((512*v(a9)+256*v(a8)+128*v(a7)
 + +64*v(a6)+32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/{vdd}-512)
 bline vd 0 v=v(dac)*v(line)/{vdd}

@@ -73,8 +73,9 @@ croute0 d0 0 16f
 + v(xs.xs0.grp)={vcm} v(xs.xs0.xmux.mux_grp)={vcm} v(xs.xs0.grn)={vcm} v(xs.xs0.xmux.mux_grn)={vcm}
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
 * the run ends a quarter period after a clock edge: ending on the edge itself, where the
-* clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
-.tran {per/4} {tedge+130.25*per}
+* clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6).
+* The last trial is at edge 124; its decision is read before edge 125, and one edge more is spare
+.tran {per/4} {tedge+127.25*per}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,8 @@ module thr_harness (
   input  logic [4:0]  in,   // clk, step, d[2:0]
   output logic [31:0] out   // cal, h, code[17:0], cal_done, dac[7:0], symbol[2:0]
 );
-  localparam int BITS = 7;     // each search, by two lsb of the bench's 8-bit dac
+  localparam int DAC = 8;      // the bench dac's code, by lsb about its middle
+  localparam int BITS = 7;     // each search, by two lsb of the dac
   localparam int RELEASE = 3;
 
   // symbols: an idle level, the conditioning levels above and below both thresholds, and the
@@ -34,7 +35,7 @@ module thr_harness (
   logic            begun = 1'b0;
   logic [2:0]      coming = IDLE;
   logic [2:0]      decided = IDLE;
-  logic [7:0]      dac = '0;
+  logic [DAC-1:0]  dac = '0;
   logic [2:0]      phase = '0;
 
   logic [BITS-1:0] trial [4];

@@ -362,7 +362,9 @@ Tried in this stop (bench runs of 2026-12-26, 08:25 to 11:05 UTC):
    Newton limit (itl4 30 and 100) did not help: Newton fails to converge at the smallest step.
 2. Shorter searches where the resolution is not the figure's limit: cal's untrimmed search by two
    lsb of its dac (9 bits, 0.16 mV steps, two cycles fewer) and thr's four searches by two lsb (7
-   bits, 0.08 to 0.13 mV steps, six cycles fewer): kept, about 5% of the sum.
+   bits, 0.08 to 0.13 mV steps, six cycles fewer): kept, about 5% of the sum. thr and pam4 then
+   end one spare edge after the last decision they read (three and two idle cycles fewer; the
+   records of the CI run of 11:06 UTC, cut at the new stop times, read the same figures).
 Not taken: a residual search of 6 bits (8 cycles fewer in cal), which would halve the resolution of
 the tightest row's figure; and trim arrays drawn with fewer, wider devices, which would cut every
 bench by about a third (the units merged as m=N ran a cal run in 75 s against 118 s side by side)
