@@ -280,7 +280,9 @@ Findings
        the same design again, as this machine's speed varies. Then cal's untrimmed search and
        thr's searches by two lsb (kept) and trapezoidal integration (dropped: it stopped more runs;
        design failures, "CI: the sum of run times over the budget in the machine's slow hours");
-       the CI run of 11:06 UTC summed about 12,050 s on a slower machine still; open
+       the CI run of 11:06 UTC summed about 12,050 s on a slower machine still, and that of
+       11:58 UTC (thr and pam4 ending one spare edge after their last decision) about 13,090 s;
+       open
    * - R31
      - The re-calibration request's first synchroniser stage fed five copies of the second, one
        for each group of registers; a request that left the first stage metastable could have
@@ -437,3 +439,12 @@ six cycles fewer: the machine itself was slower (the design failures give a pair
 The budget is missed in this run and stays open. The cuts tried and those left (the largest being
 fewer device instances in the extracted trim arrays, about 142 of the 300 in each slice) are in
 the design failures, "CI: the sum of run times over the budget in the machine's slow hours".
+
+The final CI run of 2026-12-26, 11:58 UTC (commit 69dee5b, in which thr and pam4 end one spare
+edge after the last decision they read, three and two cycles fewer; 37 minutes, nothing else
+running) was green, both configurations SIGNOFF OPEN, with the same table as the run of 11:06 UTC
+row for row. It summed 13,023 s over its run folders and 65 s of pytest, about 13,090 s: cal 40 x
+110 to 191 s (5,666 s), thr 12 x 328 to 404 s (4,413 s), pam4 4 x 333 to 369 s (1,395 s), the flow
+445 s, the model 339 s, trim 261 s, the faults 194 s, kick 143 s, tcq 86 s, noise 51 s, the core's
+runs 27 s. The machine was slower again than at 11:06 UTC (thr's runs took longer with three cycles
+fewer). The budget of 7,200 s is missed and stays open.

@@ -370,5 +370,5 @@ the tightest row's figure; and trim arrays drawn with fewer, wider devices, whic
 bench by about a third (the units merged as m=N ran a cal run in 75 s against 118 s side by side)
 but trade the unit capacitors' matching for simulation time. The machine's speed also moved by
 far more than the cut: the twelve thr runs of make thr-corners, eight at a time with gear, took 179
-to 205 s at 06:05 UTC and 301 to 386 s at 11:46 UTC with six cycles fewer, and the CI run of 11:06
-UTC summed about 12,050 s (the design review's run times). Open.
+to 205 s at 06:05 UTC and 301 to 386 s at 11:46 UTC with six cycles fewer, and the CI runs of 11:06
+and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). Open.
