@@ -6,9 +6,10 @@
 # signoff/slicer.limits.toml lacks, such as the crossings of the supply and temperature ranges.
 # Usage, from the repository root after make netlists rtl:
 #   benches/run_deck.sh DECK FOLDER [process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed=N
-#                                    options="..." init="..." core=FILE NAME=VALUE ...]
+#                                    options="..." init="..." core=FILE netlists=DIR NAME=VALUE ...]
 # init adds a line to the run's .spiceinit; core names the core's netlist (default the schematic,
 # spice/core.spice; the recorded runs give build/extracted/core.spice, the drawn core extracted);
+# netlists names the folder of leaf netlists (default build/netlist; the core map gives its own);
 # every other NAME=VALUE is a parameter of the deck.
 set -euo pipefail
 deck=$1
@@ -18,7 +19,7 @@ root=$(pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 here=$(cd "$(dirname "$deck")" && pwd)
 
-process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed= core=spice/core.spice
+process=tt vdd=1.2 temp=27 res=typ cap=typ hbt=typ seed= core=spice/core.spice netlists=build/netlist
 options=$(sed -n 's/^options *= *"\(.*\)"/\1/p' signoff/slicer.toml)
 init=$(sed -n 's/^init *= *\["\(.*\)"\]/\1/p' signoff/slicer.toml)
 params=()
@@ -26,7 +27,7 @@ for pair in "$@"; do
   name=${pair%%=*}
   value=${pair#*=}
   case $name in
-    process|vdd|temp|res|cap|hbt|seed|options|init|core) printf -v "$name" '%s' "$value" ;;
+    process|vdd|temp|res|cap|hbt|seed|options|init|core|netlists) printf -v "$name" '%s' "$value" ;;
     *) params+=(".param $name=$value") ;;
   esac
 done
@@ -49,7 +50,7 @@ mkdir -p "$folder"
   printf '%s\n' "${params[@]}"
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
   [ -f "$core" ] || { echo "run_deck.sh: no core netlist $core" >&2; exit 1; }
-  for cell in "$core" build/netlist/*.spice; do
+  for cell in "$core" "$netlists"/*.spice; do
     case $cell in /*) echo ".include $cell" ;; *) echo ".include $root/$cell" ;; esac
   done
   tail -n +2 "$deck" | sed -e "s|\$ROOT|$root|g" -e "s|^\.include \([^/ ]\)|.include $here/\1|" -e '/^\.end$/d'

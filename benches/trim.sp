@@ -1,7 +1,7 @@
-trim: threshold of one slice at codes 0, 32 and 63, each found by a bench search after a 0
+trim: threshold of one slice at codes 32, 0 and 63, each found by a bench search after a 0
 .param vdd=1.2 vcm=0.75
 .param per=1n tedge=0.5n
-.param lsb=0.08m far=100m
+.param lsb=0.08m far=100m blocks=3
 .include ../spice/slice.spice
 
 * supply and clock
@@ -28,7 +28,7 @@ rrfn cms rfn 50
 rcmp cms vcmp 50
 rcmn cms vcmn 50
 
-* codes 0, 32 and 63 (H = 0) and the search, from the harness in Icarus
+* codes 32, 0 and 63 (H = 0) and the searches, from the harness in Icarus
 aadc [clk step d] [clk_d step_d d_d] tolog
 aharness [clk_d step_d d_d] [c5_d c4_d c3_d c2_d c1_d c0_d low_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
 + p1_d p0_d] harness
@@ -62,7 +62,8 @@ crouteb db 0 16f
 .ic v(d)=0 v(db)={vdd}
 * the run ends a quarter period after a clock edge: ending on the edge itself, where the
 * clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
-.tran {per/4} {tedge+70.25*per}
+* (blocks = 1 stops after the search at code 32)
+.tran {per/4} {tedge+(4.25+22*blocks)*per}
 .control
 set wr_singlescale
 set wr_vecnames

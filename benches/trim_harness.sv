@@ -14,7 +14,8 @@ module trim_harness (
   logic clk, step, d;
   assign {clk, step, d} = in;
 
-  // symbols: 0 the conditioning level far below, k = 1..3 a trial of search k
+  // symbols: 0 the conditioning level far below, k = 1..3 a trial of search k (codes 0, 32 and 63).
+  // Code 32 comes first, so that a run cut short after one block gives the untrimmed offset alone
   int unsigned     slot = 0;
   logic            begun = 1'b0;
   logic [1:0]      coming = '0;
@@ -46,8 +47,8 @@ module trim_harness (
     position = (slot - START) % BLOCK;
     next = '0;
     if (slot >= START && block < 3) begin
-      if (position == 0) code <= block == 0 ? 6'd0 : block == 1 ? 6'd32 : 6'd63;
-      if (position % 2 == 1) next = 2'(block + 1);
+      if (position == 0) code <= block == 0 ? 6'd32 : block == 1 ? 6'd0 : 6'd63;
+      if (position % 2 == 1) next = block == 0 ? 2'd2 : block == 1 ? 2'd1 : 2'd3;
     end
     decided <= coming;
     coming <= next;

@@ -1,0 +1,359 @@
+"""Map of the comparator core's sizing against the figures that bind together: clock to D at ss_cold and
+ss_hot (benches/tcq.sp), the trim's reach at ss_cold and step at ff_hot (benches/trim.sp), the
+untrimmed offset's sigma and mean over ten seeds at ss_cold (the trim bench's search at code 32 alone)
+and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp).
+
+Each point is the schematic core written out flat by this script from the sizes below, with the drawn
+core's wiring added net by net: every capacitor of the extracted core (build/extracted/core.spice, from
+`signoff extract`) between two nets that the point has, scaled by the point's wiring factors. The
+devices whose mismatch matters (both pairs, the latch pairs) are written one instance a finger, as the
+extraction gives them, since the kit draws a length error for every instance. The clock buffer of a
+point replaces build/netlist/clkbuf.spice in the point's own copy of the leaf netlists.
+
+Usage: python3 benches/map/core_map.py [--jobs N] [--out FILE] POINTS_FILE... (from the repository root,
+after make netlists rtl build/extracted/core.spice). A points file holds one point a line, a name then
+NAME=VALUE overrides of BASE, or netlist=FILE, a core netlist to run as it is (the extracted core, to
+compare the map with); lines starting with # are comments. Every point's figures, or its
+failure, go to FILE (default doc/runs/core_map.txt), one block a point."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "meas"))
+from record import MeasureError, at, decisions, read, search, sweep  # noqa: E402
+
+CORNERS = {
+    "tt": "process=tt",
+    "ss_cold": "process=ss vdd=1.08 temp=-20 res=wcs cap=wcs hbt=wcs",
+    "ss_hot": "process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs",
+    "ff_hot": "process=ff vdd=1.32 temp=100 res=bcs cap=bcs hbt=bcs",
+}
+SEEDS = range(1, 11)
+
+# the drawn core as it stands (layout/core.py and the leaf schematics); w is a device's whole width
+BASE = {
+    # strongarm
+    "in_w": 15, "in_l": 0.3, "in_ng": 6,
+    "ref_w": 15, "ref_l": 0.3, "ref_ng": 6,
+    "tail_w": 20, "tail_l": 0.13, "tail_ng": 10,
+    "ln_w": 10, "ln_l": 0.2, "ln_ng": 4,
+    "lp_w": 4, "lp_l": 0.13, "lp_ng": 4,
+    "prepq_w": 6, "prepq_ng": 3,
+    "prexy_w": 6, "prexy_ng": 2,
+    # trim: unit width and length, device (ngate: nmos, gate on P or Q; nchan: nmos, channel on P or
+    # Q; pgate, pchan: the same with pmos in a well on VDD)
+    "unit_w": 0.15, "unit_l": 0.16, "trim": "ngate",
+    # gate capacitors
+    "gate_w": 3, "gate_l": 2,
+    # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper
+    "latch": "direct",
+    "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
+    "keep_p": 1, "keep_n": 0.5,
+    # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK
+    "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5,
+    # the drawn wiring, scaled: P and Q, X and Y, the latch's inner nets (SI, RI, D and DB inside the
+    # core), every other net
+    "wire_pq": 1.0, "wire_xy": 1.0, "wire_latch": 1.0, "wire_other": 1.0,
+    # how the netlist is written: pairs one instance a finger (1) or one device (0); trim bits as
+    # fingers of a unit (1) or one device (0)
+    "split": 1, "trim_fingers": 1,
+}
+
+# the extracted core's net names, as the flat core names them
+NETS = {"p": "P", "q": "Q", "x": "X", "y": "Y", "xcomparator_tail": "TAIL", "xlatch_si": "SI", "xlatch_ri": "RI"}
+WIRE_GROUP = {"P": "wire_pq", "Q": "wire_pq", "X": "wire_xy", "Y": "wire_xy", "SI": "wire_latch",
+              "RI": "wire_latch", "D": "wire_latch", "DB": "wire_latch"}
+PORTS = ("VDD VSS CK INP INN RFP RFN TP5 TP4 TP3 TP2 TP1 TP0 TPH TQ5 TQ4 TQ3 TQ2 TQ1 TQ0 D DB").split()
+
+
+def number(text):
+    value = re.fullmatch(r"([-+0-9.eE]+)([afpnum]?)", text)
+    if not value:
+        raise ValueError(f"not a capacitance: {text}")
+    return float(value.group(1)) * {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1}[value.group(2)]
+
+
+def wiring(path):
+    """{(net, net): farad} of the extracted core's capacitors, summed over each pair of nets."""
+    caps = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("C"):
+            continue
+        _, a, b, value = line.split()[:4]
+        a, b = (NETS.get(net, net) for net in (a, b))
+        if a == b:
+            continue
+        key = tuple(sorted((a, b)))
+        caps[key] = caps.get(key, 0.0) + number(value)
+    if not caps:
+        raise ValueError(f"{path} holds no capacitors")
+    return caps
+
+
+def fingers(name, kind, d, g, s, b, w, l, ng, split=1):
+    """One instance a finger, diffusions shared with the neighbours as drawn."""
+    if not split:
+        return [device(name, kind, d, g, s, b, w, l, ng)]
+    finger = w / ng
+    # the kit's junction areas for the whole device, shared out among its fingers
+    source, drain = (2 * 0.34 + max(0, ng - 2) / 2 * 0.38, 0.38 / 2 * ng) if ng % 2 == 0 else \
+        ((0.34 + (ng - 1) / 2 * 0.38),) * 2
+    return [f"X{name}_{k} {d} {g} {s} {b} sg13_lv_{kind} w={finger:.4g}u l={l:.4g}u ng=1 m=1 "
+            f"as={finger * source / ng:.4g}p ad={finger * drain / ng:.4g}p "
+            f"ps={2 * (finger + source) / ng:.4g}u pd={2 * (finger + drain) / ng:.4g}u pre_layout=0"
+            for k in range(ng)]
+
+
+def device(name, kind, d, g, s, b, w, l, ng=1, drawn=True):
+    """A kit device; in the core pre_layout=0, as in the extracted core, since the drawn wiring is
+    added; the clock buffer is a schematic and keeps the kit's estimate of its wiring."""
+    return f"X{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:.4g}u l={l:.4g}u ng={ng} m=1" + (" pre_layout=0" if drawn else "")
+
+
+def trim_array(side, node, bits, half, p):
+    """The binary capacitors on one node: bit k is 2^k units, one device of 2^k fingers."""
+    kind, on_gate = {"ngate": ("nmos", True), "nchan": ("nmos", False),
+                     "pgate": ("pmos", True), "pchan": ("pmos", False)}[p["trim"]]
+    well = "VSS" if kind == "nmos" else "VDD"
+    lines = []
+    for k, bit in enumerate([*bits, half]):
+        units = 1 if k == len(bits) else 2 ** (len(bits) - 1 - k)
+        gate, diffusion = (node, bit) if on_gate else (bit, node)
+        lines.append(device(f"C{side}{k}", kind, diffusion, gate, diffusion, well, units * p["unit_w"], p["unit_l"],
+                            units if p["trim_fingers"] else 1))
+    return lines
+
+
+def srlatch(p):
+    if p["latch"] != "direct":
+        raise ValueError(f"no latch {p['latch']}")
+    return [
+        "* inverters of X and Y, skewed for the falling input",
+        device("L1", "pmos", "SI", "X", "VDD", "VDD", p["inv_p"], 0.13),
+        device("L2", "nmos", "SI", "X", "VSS", "VSS", p["inv_n"], 0.13),
+        device("L3", "pmos", "RI", "Y", "VDD", "VDD", p["inv_p"], 0.13),
+        device("L4", "nmos", "RI", "Y", "VSS", "VSS", p["inv_n"], 0.13),
+        "* output drivers: D up from X, down from RI; DB the other way round",
+        device("L5", "pmos", "D", "X", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+        device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+        device("L7", "pmos", "DB", "Y", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+        device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13),
+        "* compensation: X and Y see the same gate load whatever D holds",
+        device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
+        device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13),
+        "* keeper",
+        device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], 0.13),
+        device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], 0.13),
+        device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], 0.13),
+        device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], 0.13),
+    ]
+
+
+def core_netlist(p, caps):
+    reversed_sense = p["trim"] in ("nchan", "pgate")
+    tp, tq = "TP5 TP4 TP3 TP2 TP1 TP0".split(), "TQ5 TQ4 TQ3 TQ2 TQ1 TQ0".split()
+    if reversed_sense:
+        tp, tq = tq, tp
+    lines = [f"* core map point, written by benches/map/core_map.py", f".subckt core {' '.join(PORTS)}",
+             "* signal and reference pairs, tail"]
+    lines += fingers("M1", "nmos", "P", "INP", "TAIL", "VSS", p["in_w"], p["in_l"], p["in_ng"], p["split"])
+    lines += fingers("M2", "nmos", "Q", "INN", "TAIL", "VSS", p["in_w"], p["in_l"], p["in_ng"], p["split"])
+    lines += fingers("M8", "nmos", "P", "RFN", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
+    lines += fingers("M9", "nmos", "Q", "RFP", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
+    lines.append(device("M7", "nmos", "TAIL", "CK", "VSS", "VSS", p["tail_w"], p["tail_l"], p["tail_ng"]))
+    lines.append("* latch pairs")
+    lines += fingers("M3", "nmos", "X", "Y", "P", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
+    lines += fingers("M4", "nmos", "Y", "X", "Q", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
+    lines += fingers("M5", "pmos", "X", "Y", "VDD", "VDD", p["lp_w"], p["lp_l"], p["lp_ng"], p["split"])
+    lines += fingers("M6", "pmos", "Y", "X", "VDD", "VDD", p["lp_w"], p["lp_l"], p["lp_ng"], p["split"])
+    lines.append("* precharge")
+    for name, node, key in (("M10", "P", "prepq"), ("M11", "Q", "prepq"), ("M12", "X", "prexy"), ("M13", "Y", "prexy")):
+        lines.append(device(name, "pmos", node, "CK", "VDD", "VDD", p[f"{key}_w"], 0.13, p[f"{key}_ng"]))
+    lines.append("* trim arrays; the half-step unit on Q stays on VDD")
+    lines += trim_array("P", "P", tp, "TPH" if not reversed_sense else "VDD", p)
+    lines += trim_array("Q", "Q", tq, "VDD" if not reversed_sense else "TPH", p)
+    lines.append("* gate capacitors")
+    for k, node in enumerate(("INP", "INN", "RFP", "RFN"), 1):
+        lines.append(device(f"G{k}", "nmos", "VSS", node, "VSS", "VSS", p["gate_w"], p["gate_l"]))
+    lines += srlatch(p)
+    nets = set(PORTS) | {word for line in lines if line.startswith("X") for word in line.split()[1:5]}
+    lines.append("* the drawn core's wiring")
+    dropped = 0.0
+    for k, ((a, b), value) in enumerate(sorted(caps.items())):
+        if a not in nets or b not in nets:
+            dropped += value
+            continue
+        scale = min(p[WIRE_GROUP.get(net, "wire_other")] for net in (a, b) if net not in ("VDD", "VSS")) \
+            if {a, b} - {"VDD", "VSS"} else p["wire_other"]
+        if value * scale > 0:
+            lines.append(f"Cw{k} {a} {b} {value * scale:.4g}")
+    if dropped:
+        lines.append(f"* {dropped * 1e15:.2f} fF of the drawn wiring joins nets that this point lacks")
+    lines.append(".ends core")
+    return "\n".join(lines) + "\n"
+
+
+def clkbuf_netlist(p):
+    lines = ["* clock buffer of a core map point, written by benches/map/core_map.py", ".subckt clkbuf VDD VSS CLK CK"]
+    if p["clkbuf"] == "two":
+        lines += [device("M1", "pmos", "clock_inverted", "CLK", "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
+                  device("M2", "nmos", "clock_inverted", "CLK", "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
+                  device("M3", "pmos", "CK", "clock_inverted", "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
+                  device("M4", "nmos", "CK", "clock_inverted", "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
+    elif p["clkbuf"] == "none":
+        lines.append("R1 CLK CK 1")
+    else:
+        raise ValueError(f"no clock buffer {p['clkbuf']}")
+    lines.append(".ends clkbuf")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, deck, corner, *settings):
+    """One deck through benches/run_deck.sh; the run's log on failure."""
+    command = ["benches/run_deck.sh", deck, str(folder), *CORNERS[corner].split(), *settings]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        raise MeasureError(f"{folder.name}: the simulation stopped ({(done.stdout + done.stderr).strip()[:200]})")
+    return folder
+
+
+def measured(script, folder):
+    done = subprocess.run([sys.executable, str(ROOT / "meas" / script), str(folder / "record.txt")],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise MeasureError(f"{folder.name}: {done.stderr.strip()}")
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+
+
+def untrimmed(folder):
+    """The threshold at code 32 from a trim run cut after its first search (phase 2)."""
+    record = read(folder / "record.txt", ["clk", "vin", "source", "d", "phase", "vdd"])
+    vdd, edges, period, inputs, phase = sweep(record)
+    decided = decisions(record, "d", edges, period, vdd)
+    value, edge = search(inputs, decided, phase == 2, 0, 11, at(record["time"], record["source"], edges))
+    if edge:
+        raise MeasureError(f"{folder.name}: the offset lies at the search window's edge")
+    return value * 1e3
+
+
+def point(name, overrides, caps, pool, keep):
+    p = dict(BASE)
+    overrides = dict(overrides)
+    drawn = overrides.pop("netlist", None)
+    for key, value in overrides.items():
+        if key not in BASE:
+            raise ValueError(f"{name}: no size {key}")
+        p[key] = type(BASE[key])(value) if not isinstance(BASE[key], float) else float(value)
+    folder = ROOT / "build" / "map" / name
+    shutil.rmtree(folder, ignore_errors=True)
+    netlists = folder / "netlists"
+    netlists.mkdir(parents=True)
+    for leaf in (ROOT / "build" / "netlist").glob("*.spice"):
+        shutil.copy(leaf, netlists / leaf.name)
+    (netlists / "clkbuf.spice").write_text(clkbuf_netlist(p))
+    core = folder / "core.spice"
+    if drawn:
+        shutil.copy(ROOT / drawn, core)
+    else:
+        core.write_text(core_netlist(p, caps))
+    settings = [f"core={core}", f"netlists={netlists}"]
+
+    jobs = {
+        "tcq_ss_cold": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_cold", "benches/tcq.sp", "ss_cold", *settings))),
+        "tcq_ss_hot": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_hot", "benches/tcq.sp", "ss_hot", *settings))),
+        "trim_ss_cold": pool.submit(lambda: measured("trim.py", run(folder / "trim_ss_cold", "benches/trim.sp", "ss_cold", *settings))),
+        "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
+        "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
+    }
+    for seed in SEEDS:
+        jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
+            run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
+    results, failures = {}, []
+    for key, job in jobs.items():
+        try:
+            results[key] = job.result()
+        except (MeasureError, ValueError) as error:
+            failures.append(f"{key}: {error}")
+    figures = {}
+    if "tcq_ss_cold" in results:
+        figures["tcq_ss_cold_ps"] = results["tcq_ss_cold"]["delay_ps"]
+    if "tcq_ss_hot" in results:
+        figures["tcq_ss_hot_ps"] = results["tcq_ss_hot"]["delay_ps"]
+    if "trim_ss_cold" in results:
+        figures["reach_ss_cold_mv"] = results["trim_ss_cold"]["half_range_mv"]
+    if "trim_ff_hot" in results:
+        figures["reach_ff_hot_mv"] = results["trim_ff_hot"]["half_range_mv"]
+        figures["step_ff_hot_mv"] = results["trim_ff_hot"]["step_mv"]
+    offsets = [results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results]
+    if len(offsets) == len(SEEDS):
+        figures["sigma_ss_cold_mv"] = float(np.std(offsets, ddof=1))
+        figures["mean_ss_cold_mv"] = float(np.mean(offsets))
+        if "reach_ss_cold_mv" in figures:
+            figures["cover_ss_cold_mv"] = (figures["reach_ss_cold_mv"] - 4 * figures["sigma_ss_cold_mv"]
+                                           - abs(figures["mean_ss_cold_mv"]))
+    if "power_tt" in results:
+        log = (results["power_tt"] / "run.log").read_text()
+        found = re.search(r"^slice_uw\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if found:
+            figures["slice_power_tt_uw"] = float(found.group(1))
+            figures["slicer_power_tt_mw"] = 3 * float(found.group(1)) / 1e3
+        else:
+            failures.append("power_tt: the deck printed no slice_uw")
+    if not keep:
+        for run_folder in folder.iterdir():
+            if run_folder.is_dir() and run_folder.name != "netlists":
+                for heavy in run_folder.glob("record.txt"):
+                    heavy.unlink()
+    return p, figures, failures
+
+
+def points(paths):
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                name, *pairs = line.split()
+                yield name, dict(pair.split("=", 1) for pair in pairs)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("files", nargs="+")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at a time, one thread each")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "runs" / "core_map.txt"))
+    parser.add_argument("--keep", action="store_true", help="keep the runs' records in build/map")
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset")
+    arguments = parser.parse_args()
+    global SEEDS
+    SEEDS = range(1, arguments.seeds + 1)
+    caps = wiring(ROOT / "build" / "extracted" / "core.spice")
+    out = Path(arguments.out)
+    blocks = [f"core map ({' '.join(Path(f).name for f in arguments.files)}), {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC, "
+              f"the schematic core with the drawn core's wiring (build/extracted/core.spice)"]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        for name, overrides in points(arguments.files):
+            start = time.time()
+            try:
+                p, figures, failures = point(name, overrides, caps, pool, arguments.keep)
+            except ValueError as error:
+                figures, failures = {}, [str(error)]
+            text = [f"{name}: {' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
+            text += [f"  {key} = {value:.4g}" for key, value in figures.items()]
+            text += [f"  failed: {failure}" for failure in failures]
+            text.append(f"  ({time.time() - start:.0f} s)")
+            print("\n".join(text), flush=True)
+            blocks.append("\n".join(text))
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text("\n".join(blocks) + "\n")
+
+
+if __name__ == "__main__":
+    main()
