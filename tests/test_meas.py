@@ -127,12 +127,51 @@ def test_slicer_residuals_keep_each_comparator_and_take_the_worst(name, offsets)
     assert found["residual_mv"] == pytest.approx(1.7, abs=0.05)
 
 
-@pytest.mark.parametrize("name, errors", [("pam4_clean.txt", 0), ("pam4_two_wrong.txt", 2)])
-def test_pam4_counts_errors_cycles_and_power(name, errors):
+# power over each pattern's whole cycles: the records draw 4 times the alternating power in the
+# stretch's first cycle and after it, so a window one cycle off misses by more than 1%
+@pytest.mark.parametrize("name, errors, prbs, alternating, worse", [
+    ("pam4_clean.txt", 0, 1.5, 1.8, 1.8),
+    ("pam4_two_wrong.txt", 2, 1.5, 1.8, 1.8),
+    ("pam4_prbs_worse.txt", 0, 1.9, 1.6, 1.9),
+    ("pam4_wrong_in_stretch.txt", 3, 1.9, 1.6, 1.9),
+])
+def test_pam4_counts_errors_cycles_and_takes_the_worse_pattern_power(name, errors, prbs, alternating, worse):
     found = figures(pam4, name)
     assert found["errors"] == errors
     assert found["cal_cycles"] == 72
-    assert found["power_mw"] == pytest.approx(1.5, rel=0.01)
+    assert found["power_prbs_mw"] == pytest.approx(prbs, rel=0.01)
+    assert found["power_alternating_mw"] == pytest.approx(alternating, rel=0.01)
+    assert found["power_mw"] == pytest.approx(worse, rel=0.01)
+
+
+@pytest.mark.parametrize("name, message", [("pam4_no_stretch.txt", "no alternating stretch"),
+                                           ("pam4_short_stretch.txt", "stretch of 10 symbols, 16 expected")])
+def test_pam4_fails_a_missing_or_short_stretch(name, message):
+    with pytest.raises(record.MeasureError, match=message):
+        figures(pam4, name)
+
+
+def test_pam4_fails_a_record_that_ends_within_the_stretch(tmp_path):
+    lines = (CASES / "pam4_clean.txt").read_text().split("\n")
+    # the stretch's symbols are at edges 139 to 154 of the record (0.5 ns + k ns); cut at edge 150
+    cut = [line for line in lines[3:] if line and float(line.split()[0]) < 150.6e-9]
+    shortened = tmp_path / "record.txt"
+    shortened.write_text("\n".join(lines[2:3] + cut) + "\n")
+    with pytest.raises(record.MeasureError, match="ends before the alternating stretch"):
+        pam4.measure(shortened)
+
+
+def test_pam4_fails_a_flagged_stretch_that_does_not_alternate(tmp_path):
+    lines = (CASES / "pam4_clean.txt").read_text().split("\n")
+    columns = lines[2].split()
+    b0 = columns.index("b0")
+    rows = [line.split() for line in lines[3:] if line]
+    for row in rows:
+        row[b0] = "0"
+    flat = tmp_path / "record.txt"
+    flat.write_text("\n".join([lines[2]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(record.MeasureError, match="does not alternate"):
+        pam4.measure(flat)
 
 
 def run_script(script, path):

@@ -219,25 +219,42 @@ def residuals(name, offsets):
         f"{key.upper()} {pair[0] * 1e3:g} mV after a 0 and {pair[1] * 1e3:g} mV after a 1" for key, pair in offsets.items()))
 
 
-def pam4(name, wrong, cycles, power):
-    count = 3 + cycles + 70
+def pam4(name, wrong, cycles, prbs, alternating, stretch=16):
+    """Whole slicer: random levels through calibration and the 64 checked symbols, then stretch symbols of
+    levels 3 and 0 alternating with the flag alt high, then random levels again; wrong lists the checked
+    symbols (0 to 63 on PRBS, 64 to 79 on the stretch) whose middle decision is flipped. The supply draws 5 times
+    prbs while calibrating, prbs over the 64 PRBS cycles and alternating over the stretch's cycles but
+    its first; that first cycle and the cycles after the stretch draw 4 times alternating, so that a
+    window one cycle off shows."""
+    count = 3 + cycles + 64 + 16 + 2
     rng = np.random.default_rng(7)
     sent = list(rng.integers(0, 4, count))
     done_edge = 2 + cycles
+    first = done_edge + 1
+    for k in range(stretch):
+        sent[first + 64 + k] = 3 * (1 - k % 2)
+    flag = [int(first + 64 <= k < first + 64 + stretch) for k in range(count)]
     thermometer = [[int(s > 0), int(s > 1), int(s > 2)] for s in sent]
     for k in wrong:
-        thermometer[done_edge + 1 + k][1] ^= 1
+        thermometer[first + k][1] ^= 1
     columns = {"clk": clock(count)}
     columns["b1"] = steps([VDD * (s >> 1) for s in sent], lambda k: edge(k) + 0.5 * PERIOD)
     columns["b0"] = steps([VDD * (s & 1) for s in sent], lambda k: edge(k) + 0.5 * PERIOD)
+    columns["alt"] = steps([VDD * bit for bit in flag], lambda k: edge(k) + 0.5 * PERIOD)
     for index, column in ((2, "d2"), (1, "d1"), (0, "d0")):
         columns[column] = output([bits[index] for bits in thermometer], [0.25e-9] * count)
     columns["rst"] = [(0, 0), (edge(2) + 0.6e-9, 0), (edge(2) + 0.65e-9, VDD)]
     columns["done"] = [(0, 0), (edge(done_edge) + 0.25e-9, 0), (edge(done_edge) + 0.27e-9, VDD)]
-    columns["power"] = [(0, 5 * power), (edge(done_edge), 5 * power), (edge(done_edge) + 1e-12, power), (1, power)]
+    columns["power"], previous = [(0, 5 * prbs)], 5 * prbs
+    for k, level in ((first, prbs), (first + 64, 4 * alternating), (first + 65, alternating),
+                     (first + 80, 4 * alternating)):
+        columns["power"] += [(edge(k) - 1e-12, previous), (edge(k), level)]
+        previous = level
+    columns["power"] += [(1, previous)]
     columns["vdd"] = [(0, VDD), (1, VDD)]
     write(name, columns, edge(count), f"PAM4: {len(wrong)} wrong decisions, {cycles} calibration cycles, "
-          f"{power * 1e3:g} mW while decoding")
+          f"{prbs * 1e3:g} mW over PRBS, {alternating * 1e3:g} mW over levels 0 and 3 alternating, "
+          f"a stretch of {stretch} symbols")
 
 
 if __name__ == "__main__":
@@ -254,5 +271,9 @@ if __name__ == "__main__":
     trim("trim_beyond_window.txt", {0: -31.1e-3, 32: 0.4e-3, 63: 90e-3}, lag=0.05)
     residuals("residuals_d1_worse.txt", {"d2": (0.3e-3, -0.5e-3), "d1": (-1.7e-3, 0.2e-3), "d0": (0.9e-3, 1.1e-3)})
     residuals("residuals_d0_worse.txt", {"d2": (1.1e-3, 0.9e-3), "d1": (0.2e-3, -0.5e-3), "d0": (0.3e-3, -1.7e-3)})
-    pam4("pam4_clean.txt", [], 72, 1.5e-3)
-    pam4("pam4_two_wrong.txt", [5, 40], 72, 1.5e-3)
+    pam4("pam4_clean.txt", [], 72, 1.5e-3, 1.8e-3)
+    pam4("pam4_two_wrong.txt", [5, 40], 72, 1.5e-3, 1.8e-3)
+    pam4("pam4_prbs_worse.txt", [], 72, 1.9e-3, 1.6e-3)
+    pam4("pam4_wrong_in_stretch.txt", [10, 64, 79], 72, 1.9e-3, 1.6e-3)
+    pam4("pam4_no_stretch.txt", [], 72, 1.5e-3, 1.8e-3, stretch=0)
+    pam4("pam4_short_stretch.txt", [], 72, 1.5e-3, 1.8e-3, stretch=10)
