@@ -1,15 +1,26 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+# the project's Python (numpy, pytest, matplotlib, klayout): a venv in build/ from requirements.txt,
+# made again when requirements.txt changes; the copy of requirements.txt in it marks it complete
+VENV := build/venv
+VENV_READY := $(VENV)/requirements.txt
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 LEAVES := strongarm trimcap srlatch trimdrv caltg clkbuf ladder
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 HARNESSES := $(patsubst benches/%.sv,build/rtl/%.vvp,$(wildcard benches/*_harness.sv))
 
-.PHONY: all netlists rtl sim test pytest signoff clean
+.PHONY: all netlists rtl sim decision-plot venv test pytest signoff clean
 
 all: netlists rtl
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	python3 -m venv --clear $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	cp requirements.txt $@
 
 netlists: $(NETLISTS)
 
@@ -34,20 +45,26 @@ build/rtl/rtl_bench.vvp: benches/rtl_bench.sv rtl/slicer_ctrl.sv
 	iverilog -g2012 -o $@ rtl/slicer_ctrl.sv benches/rtl_bench.sv
 
 # one bench by hand at the typical corner, extracted core: build/sim/NAME/ holds the deck, its log and its record
-sim-%: netlists rtl build/extracted/core.spice
+sim-%: $(VENV_READY) netlists rtl build/extracted/core.spice
 	benches/run_tt.sh benches/$*.sp build/sim/$*
 	@if [ -f meas/$*.py ]; then $(PYTHON) meas/$*.py build/sim/$*/record.txt; else grep -i '^[a-z_]* *= ' build/sim/$*/run.log; fi
 
 # the main job: the whole slicer calibrating and decoding PAM4 at typical, and a plot of its decisions
 sim: sim-pam4
+	$(PYTHON) meas/plot_pam4.py build/sim/pam4/record.txt build/sim/pam4_decisions.png
+
+# the README's figure, drawn from the record of the last make sim
+decision-plot: $(VENV_READY)
+	@test -f build/sim/pam4/record.txt || { echo "no build/sim/pam4/record.txt: run make sim first"; exit 1; }
 	$(PYTHON) meas/plot_pam4.py build/sim/pam4/record.txt doc/pam4_decisions.png
 
-pytest: netlists rtl
+pytest: $(VENV_READY) netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl layout
+# signoff runs the measurement scripts and the model bench as python3: the venv's, first on PATH
+signoff: $(VENV_READY) netlists rtl layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
 	done
 
 test: pytest rules signoff
@@ -82,7 +99,7 @@ doc/core_layout.png: build/layout/core.gds
 # the project's own measurement of LU.b and the wide-metal spacing on the drawn core: every count
 # printed, and a count that is not 0, or a script that cannot run or prints no count, stops make
 .PHONY: rules
-rules: build/layout/core.gds
+rules: $(VENV_READY) build/layout/core.gds
 	@for script in latchup wide_metal; do \
 	  out=$$($(PYTHON) layout/rules/$$script.py $<) || { echo "layout/rules/$$script.py could not run"; exit 1; }; \
 	  echo "$$out"; \
@@ -178,10 +195,10 @@ slicer-residuals: netlists rtl build/extracted/core.spice
 datasheet-plots: doc/thr_error.png doc/tcq_overdrive.png build/datasheet/area.txt
 	cat build/datasheet/area.txt
 
-doc/thr_error.png: doc/plots/thr_error.py doc/runs/signoff_slicer.txt doc/runs/thr_corners.txt doc/runs/thr_seeds.txt
+doc/thr_error.png: doc/plots/thr_error.py doc/runs/signoff_slicer.txt doc/runs/thr_corners.txt doc/runs/thr_seeds.txt | $(VENV_READY)
 	$(PYTHON) $^ $@
 
-doc/tcq_overdrive.png: doc/plots/tcq_overdrive.py doc/runs/tcq_overdrive.txt
+doc/tcq_overdrive.png: doc/plots/tcq_overdrive.py doc/runs/tcq_overdrive.txt | $(VENV_READY)
 	$(PYTHON) $^ $@
 
 build/datasheet/area.txt: doc/plots/area.py $(NETLISTS) spice/core.spice rtl/slicer_ctrl.sv
@@ -193,5 +210,5 @@ build/datasheet/area.txt: doc/plots/area.py $(NETLISTS) spice/core.spice rtl/sli
 # ratio against eye amplitude, from the parameter files that the model bench saved (doc/runs), with
 # their plots in doc/
 .PHONY: model-records
-model-records:
+model-records: $(VENV_READY)
 	$(PYTHON) model/records.py doc $(foreach corner,tt ss_cold ss_hot ff_hot,doc/runs/model_parameters_$(corner).json)

@@ -96,15 +96,18 @@ calibration, and the three comparators decode it from cal_done on.
 ## Use
 
 ```
-make sim     # the whole slicer calibrating and decoding PAM4 at tt; writes doc/pam4_decisions.png
-make test    # pytest, the layout rule scripts, then signoff run on each configuration
+make sim            # the whole slicer calibrating and decoding PAM4 at tt; plots build/sim/pam4_decisions.png
+make test           # pytest, the layout rule scripts, then signoff run on each configuration
+make decision-plot  # doc/pam4_decisions.png from the last make sim's record
 ```
 
-The tools are ngspice with XSPICE d_cosim, xschem, KLayout (with the kit's PCells), Icarus Verilog,
-Yosys, the kit's OpenROAD flow, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that this
-project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
-reason. `.ci/run` installs what is missing and runs `make test`.
+Each target that runs the project's Python first builds build/venv from requirements.txt (numpy,
+pytest, matplotlib, klayout) and runs it there. The other tools are ngspice with XSPICE d_cosim,
+xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenROAD flow, Python 3
+with venv, and `signoff`, the sign-off command that this project needs and does not contain
+(`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
+system packages that are missing and runs `make test`.
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another
