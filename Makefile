@@ -99,7 +99,7 @@ doc/core_layout.png: build/layout/core.gds
 # the project's own measurement of LU.b and the wide-metal spacing on the drawn core: every count
 # printed, and a count that is not 0, or a script that cannot run or prints no count, stops make
 .PHONY: rules
-rules: $(VENV_READY) build/layout/core.gds
+rules: build/layout/core.gds | $(VENV_READY)
 	@for script in latchup wide_metal; do \
 	  out=$$($(PYTHON) layout/rules/$$script.py $<) || { echo "layout/rules/$$script.py could not run"; exit 1; }; \
 	  echo "$$out"; \
