@@ -90,8 +90,11 @@ are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
-The decisions of `make sim` (tt, extracted core, 0 errors, 1.94 mW; run of 2026-12-26 00:35 UTC, with kit flip-flops still loading D) are plotted in doc/pam4_decisions.png: the line carries PAM4 through
-calibration, and the three comparators decode it from cal_done on.
+The decisions of `make sim` (tt, extracted core; run of 2026-12-26 14:19 UTC, benches/run_tt.sh as
+`make sim-pam4` runs it) are plotted in doc/pam4_decisions.png by `make decision-plot`: the line
+carries PAM4 through calibration, and the three comparators decode it from cal_done on, 64 PRBS7
+symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.93 mW over the
+PRBS symbols and 2.03 mW over the alternating ones, over the 2 mW limit (doc/failures.md).
 
 ## Use
 

@@ -372,3 +372,13 @@ but trade the unit capacitors' matching for simulation time. The machine's speed
 far more than the cut: the twelve thr runs of make thr-corners, eight at a time with gear, took 179
 to 205 s at 06:05 UTC and 301 to 386 s at 11:46 UTC with six cycles fewer, and the CI runs of 11:06
 and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). Open.
+
+## Power: 2.03 mW at tt when every comparator toggles
+
+The power row was read over the 64 PRBS7 symbols of pam4 alone, which toggle only 1.32 of the three
+outputs a cycle in the run below, and read 1.93 mW at tt. The worst pattern, levels 0 and 3
+alternating, toggles all three every cycle. pam4 now sends 16 such symbols after the PRBS ones and
+power_mw is the worse pattern's: 1.929 mW over PRBS, 2.030 mW over the stretch's last 15 cycles
+(its first, which follows a PRBS symbol, draws 1.867 mW), with 0 errors over all 80 symbols
+(benches/run_tt.sh benches/pam4.sp, tt, extracted core, 2026-12-26 14:19 UTC). The row misses its
+2 mW limit by 0.03 mW. Fix: none yet, the circuits are unchanged. Open.
