@@ -90,21 +90,27 @@ are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
-The decisions of `make sim` (tt, extracted core, 0 errors, 1.94 mW; run of 2026-12-26 00:35 UTC, with kit flip-flops still loading D) are plotted in doc/pam4_decisions.png: the line carries PAM4 through
-calibration, and the three comparators decode it from cal_done on.
+The decisions of `make sim` (tt, extracted core; run of 2026-12-26 14:19 UTC, benches/run_tt.sh as
+`make sim-pam4` runs it) are plotted in doc/pam4_decisions.png by `make decision-plot`: the line
+carries PAM4 through calibration, and the three comparators decode it from cal_done on, 64 PRBS7
+symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.93 mW over the
+PRBS symbols and 2.03 mW over the alternating ones, over the 2 mW limit (doc/failures.md).
 
 ## Use
 
 ```
-make sim     # the whole slicer calibrating and decoding PAM4 at tt; writes doc/pam4_decisions.png
-make test    # pytest, the layout rule scripts, then signoff run on each configuration
+make sim            # the whole slicer calibrating and decoding PAM4 at tt; plots build/sim/pam4_decisions.png
+make test           # pytest, the layout rule scripts, then signoff run on each configuration
+make decision-plot  # doc/pam4_decisions.png from the last make sim's record
 ```
 
-The tools are ngspice with XSPICE d_cosim, xschem, KLayout (with the kit's PCells), Icarus Verilog,
-Yosys, the kit's OpenROAD flow, Python 3 with numpy, pytest and matplotlib, and `signoff`, the sign-off command that this
-project needs and does not contain (`signoff help`). Its last line is the verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its
-reason. `.ci/run` installs what is missing and runs `make test`.
+Each target that runs the project's Python first builds build/venv from requirements.txt (numpy,
+pytest, matplotlib, klayout) and runs it there. The other tools are ngspice with XSPICE d_cosim,
+xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenROAD flow, Python 3
+with venv, and `signoff`, the sign-off command that this project needs and does not contain
+(`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
+system packages that are missing and runs `make test`.
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another
