@@ -189,6 +189,17 @@ slicer-residuals: netlists rtl build/extracted/core.spice
 	cat doc/runs/slicer_residuals.txt
 
 
+# the core's sizing map: each benches/map/NAME.points through benches/map/core_map.py, figures and
+# failures in doc/runs/core_map_NAME.txt (POINTS=NAME for one file; MAP_SEEDS seeds for the offset)
+POINTS ?= $(patsubst benches/map/%.points,%,$(wildcard benches/map/*.points))
+MAP_SEEDS ?= 10
+.PHONY: core-map
+core-map: $(VENV_READY) netlists rtl build/extracted/core.spice
+	for name in $(POINTS); do \
+	  $(PYTHON) benches/map/core_map.py --jobs $(JOBS) --seeds $(MAP_SEEDS) --out doc/runs/core_map_$$name.txt \
+	    benches/map/$$name.points || exit 1; \
+	done
+
 # the datasheet's curves, from the recorded runs in doc/runs/, and its area estimate, which KLayout
 # prints from the kit's PCells of every device and Yosys's mapping of the logic
 .PHONY: datasheet-plots

@@ -245,7 +245,7 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool, keep):
+def point(name, overrides, caps, pool):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
@@ -277,6 +277,10 @@ def point(name, overrides, caps, pool, keep):
     for seed in SEEDS:
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
+    return p, folder, jobs
+
+
+def gather(p, folder, jobs, keep):
     results, failures = {}, []
     for key, job in jobs.items():
         try:
@@ -284,10 +288,11 @@ def point(name, overrides, caps, pool, keep):
         except (MeasureError, ValueError) as error:
             failures.append(f"{key}: {error}")
     figures = {}
-    if "tcq_ss_cold" in results:
-        figures["tcq_ss_cold_ps"] = results["tcq_ss_cold"]["delay_ps"]
-    if "tcq_ss_hot" in results:
-        figures["tcq_ss_hot_ps"] = results["tcq_ss_hot"]["delay_ps"]
+    for corner in ("ss_cold", "ss_hot"):
+        if f"tcq_{corner}" in results:
+            tcq = results[f"tcq_{corner}"]
+            figures[f"tcq_{corner}_ps"] = tcq["delay_ps"]
+            figures[f"hysteresis_{corner}_mv"] = tcq["threshold_after0_mv"] - tcq["threshold_after1_mv"]
     if "trim_ss_cold" in results:
         figures["reach_ss_cold_mv"] = results["trim_ss_cold"]["half_range_mv"]
     if "trim_ff_hot" in results:
@@ -339,16 +344,21 @@ def main():
     blocks = [f"core map ({' '.join(Path(f).name for f in arguments.files)}), {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC, "
               f"the schematic core with the drawn core's wiring (build/extracted/core.spice)"]
     with ThreadPoolExecutor(arguments.jobs) as pool:
+        started = []
         for name, overrides in points(arguments.files):
-            start = time.time()
             try:
-                p, figures, failures = point(name, overrides, caps, pool, arguments.keep)
+                started.append((name, overrides, point(name, overrides, caps, pool), time.time()))
             except ValueError as error:
-                figures, failures = {}, [str(error)]
+                started.append((name, overrides, error, time.time()))
+        for name, overrides, begun, start in started:
+            if isinstance(begun, ValueError):
+                figures, failures = {}, [str(begun)]
+            else:
+                p, figures, failures = gather(*begun, arguments.keep)
             text = [f"{name}: {' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
             text += [f"  {key} = {value:.4g}" for key, value in figures.items()]
             text += [f"  failed: {failure}" for failure in failures]
-            text.append(f"  ({time.time() - start:.0f} s)")
+            text.append(f"  (done {time.time() - start:.0f} s after it was queued)")
             print("\n".join(text), flush=True)
             blocks.append("\n".join(text))
             out.parent.mkdir(parents=True, exist_ok=True)
