@@ -21,12 +21,21 @@ def figures(module, name):
     return module.measure(CASES / name)
 
 
-@pytest.mark.parametrize("name, rise, fall", [("tcq_rise_slower.txt", 310, 190), ("tcq_fall_slower.txt", 190, 310)])
-def test_clock_to_d_takes_the_worse_edge_in_either_order(name, rise, fall):
+@pytest.mark.parametrize("name, rise, fall, after0, after1", [("tcq_rise_slower.txt", 310, 190, 1.3, -0.4),
+                                                              ("tcq_fall_slower.txt", 190, 310, -0.4, 1.3)])
+def test_clock_to_d_takes_the_worse_edge_in_either_order(name, rise, fall, after0, after1):
     found = figures(tcq, name)
     assert found["rise_ps"] == pytest.approx(rise, abs=1)
     assert found["fall_ps"] == pytest.approx(fall, abs=1)
     assert found["delay_ps"] == pytest.approx(310, abs=1)
+    assert found["threshold_after0_mv"] == pytest.approx(after0, abs=0.05)
+    assert found["threshold_after1_mv"] == pytest.approx(after1, abs=0.05)
+    assert found["overdrive_min_mv"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_clock_to_d_refuses_an_overdrive_other_than_5_mv():
+    with pytest.raises(record.MeasureError, match="overdrive of 6"):
+        figures(tcq, "tcq_overdrive_6mv.txt")
 
 
 def test_clock_to_d_counts_from_the_rising_clock_edge(tmp_path):
@@ -38,16 +47,21 @@ def test_clock_to_d_counts_from_the_rising_clock_edge(tmp_path):
         row[clock] = f"{1.2 - float(row[clock]):.6g}"
     swapped = tmp_path / "record.txt"
     swapped.write_text("\n".join([text[2]] + [" ".join(row) for row in rows]) + "\n")
-    found = tcq.measure(swapped)
-    assert found["rise_ps"] == pytest.approx(310 + 500, abs=1) or found["rise_ps"] != pytest.approx(310, abs=5)
+    try:
+        found = tcq.measure(swapped)
+    except record.MeasureError:
+        return
+    assert found["rise_ps"] != pytest.approx(310, abs=5)
 
 
-def test_clock_to_d_reads_a_stuck_output_as_a_whole_period(tmp_path):
+def test_clock_to_d_reads_a_stuck_output_in_the_timed_cycles_as_a_whole_period(tmp_path):
     lines = [line for line in (CASES / "tcq_rise_slower.txt").read_text().split("\n")
              if line.strip() and not line.startswith("#")]
-    d = lines[0].split().index("d")
-    stuck = [lines[0]] + [" ".join("0" if index == d else value for index, value in enumerate(line.split()))
-                          for line in lines[1:]]
+    header = lines[0].split()
+    d, moment = header.index("d"), header.index("time")
+    last_search = 0.5e-9 + 46 * 1e-9
+    stuck = [lines[0]] + [" ".join("0" if index == d and float(line.split()[moment]) > last_search else value
+                                   for index, value in enumerate(line.split())) for line in lines[1:]]
     path = tmp_path / "record.txt"
     path.write_text("\n".join(stuck) + "\n")
     found = tcq.measure(path)

@@ -101,12 +101,31 @@ def run(schedule, comparators, lag=0.0):
     return levels, pins, phases, decided
 
 
-def tcq(name, rise, fall):
-    count = 14
-    decided = [k % 2 for k in range(count)]
-    delays = [rise if bit else fall for bit in decided]
-    columns = {"clk": clock(count), "d": output(decided, delays), "vdd": [(0, VDD), (1, VDD)]}
-    write(name, columns, edge(count), f"clock to D: rising D {rise * 1e12:g} ps, falling D {fall * 1e12:g} ps")
+def tcq(name, rise, fall, after0=1.3e-3, after1=-0.4e-3, overdrive=5e-3):
+    """Clock to D: two searches of 10 bits by 0.08 mV find the threshold after a 0 (each trial after
+    -60 mV) and after a 1 (after +60 mV); after two conditioning symbols the input alternates between
+    overdrive above the first (D rises after rise) and below the second (D falls after fall)."""
+    lsb, far = 0.08e-3, 60e-3
+    first, second = Search(10, 0, lsb), Search(10, 0, lsb)
+    schedule = [-far] * 2 + [symbol for _ in range(10) for symbol in (-far, (first, 1, "d"))]
+    schedule += [symbol for _ in range(10) for symbol in (far, (second, 2, "d"))]
+    schedule += [-far] * 2
+    searched = len(schedule)
+    levels, _, phases, decided = run(schedule, {"d": (after0, after1)})
+    up = (first.kept - 512 + 0.5) * lsb + overdrive
+    down = (second.kept - 512 + 0.5) * lsb - overdrive
+    for k in range(10):
+        levels.append(up if k % 2 == 0 else down)
+        phases.append(3 if k % 2 == 0 else 4)
+        decided["d"].append(int(levels[-1] > (after0, after1)[decided["d"][-1]]))
+    count = len(levels) + 1
+    delays = [250e-12] * searched + [rise if bit else fall for bit in decided["d"][searched:]]
+    columns = {"clk": clock(count), "vin": steps(levels, during_precharge), "source": steps(levels, during_precharge),
+               "d": output(decided["d"], delays), "phase": steps(phases, during_precharge),
+               "vdd": [(0, VDD), (1, VDD)]}
+    write(name, columns, edge(count - 1) + 0.25 * PERIOD,
+          f"clock to D: thresholds {after0 * 1e3:g} mV after a 0 and {after1 * 1e3:g} mV after a 1, "
+          f"{overdrive * 1e3:g} mV past them, rising D {rise * 1e12:g} ps, falling D {fall * 1e12:g} ps")
 
 
 def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
@@ -259,7 +278,8 @@ def pam4(name, wrong, cycles, prbs, alternating, stretch=16):
 
 if __name__ == "__main__":
     tcq("tcq_rise_slower.txt", 310e-12, 190e-12)
-    tcq("tcq_fall_slower.txt", 190e-12, 310e-12)
+    tcq("tcq_fall_slower.txt", 190e-12, 310e-12, after0=-0.4e-3, after1=1.3e-3)
+    tcq("tcq_overdrive_6mv.txt", 310e-12, 190e-12, overdrive=6e-3)
     cal("cal_after0_worse.txt", -6.3e-3, (0.73e-3, -0.41e-3), (1.23e-3, -0.61e-3), code=35, h=1)
     cal("cal_after1_worse.txt", 4.2e-3, (-0.41e-3, 0.73e-3), (-0.61e-3, 1.03e-3), code=28, h=1)
     cal("cal_out_of_window.txt", 1.5e-3, (6.0e-3, 6.0e-3), (6.0e-3, 6.0e-3), lag=0.05)
