@@ -10,8 +10,9 @@ MOS-capacitor trim on the comparator's internal nodes P and Q before the first s
 
 The comparator core (StrongArm, the two trim arrays and the SR latch) is drawn and signed off
 extracted. The other analog blocks (caltg, trimdrv, clkbuf and the ladder) are transistor
-schematics that are not drawn yet, and the controller has not been through a place-and-route flow
-yet. Every transistor figure below was simulated with the drawn core extracted (capacitance only)
+schematics that are not drawn yet. The controller is synthesised and routed by the kit's stock
+OpenROAD flow (see the flow row below); its layout is not yet placed beside the analog blocks. Every
+transistor figure below was simulated with the drawn core extracted (capacitance only)
 and the other blocks as schematics, unless the row says otherwise.
 
 Block diagram
@@ -30,7 +31,8 @@ Block diagram
                       INP,INN,RFP,RFN -> caltg -> 150R -> gates; while CAL all four gates go to T3
                       CLK -> clkbuf -> core: strongarm -X,Y-> srlatch -> D, DB
                       P,Q <- trimcap x2 <- trimdrv <- C[5:0], H
-    slicer_ctrl: clk = CLK, rst_n, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0]
+    slicer_ctrl: clk = CLK, rst_n, recal, d[2:0] -> cal, h, code[17:0], cal_done, saturated[2:0],
+                 symbol[1:0] (Gray), symbol_valid, bubble
 
 Each slice holds caltg (a 2:1 PMOS mux at each comparator gate, then 150 ohm of rppd), trimdrv,
 clkbuf and the core. The 50-ohm resistors in the diagram are the sources of the testbenches, not
