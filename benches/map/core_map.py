@@ -57,7 +57,7 @@ BASE = {
     # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper
     "latch": "direct",
     "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
-    "keep_p": 1, "keep_n": 0.5,
+    "keep_p": 1, "keep_n": 0.5, "buf_p": 1, "buf_n": 0.5,
     # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK
     "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5,
     # the drawn wiring, scaled: P and Q, X and Y, the latch's inner nets (SI, RI, D and DB inside the
@@ -134,6 +134,8 @@ def trim_array(side, node, bits, half, p):
 
 
 def srlatch(p):
+    if p["latch"] == "buffered":
+        return buffered_latch(p)
     if p["latch"] != "direct":
         raise ValueError(f"no latch {p['latch']}")
     return [
@@ -150,6 +152,35 @@ def srlatch(p):
         "* compensation: X and Y see the same gate load whatever D holds",
         device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
         device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13),
+        "* keeper",
+        device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], 0.13),
+        device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], 0.13),
+        device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], 0.13),
+        device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], 0.13),
+    ]
+
+
+def buffered_latch(p):
+    """X and Y each drive one inverter whose trip point lies below the winner's dip, so only the loser
+    sets SI or RI; D and DB are driven from those logic levels alone (up through one more inverter),
+    so the winner's slow return never holds a driver on, and X and Y see the same load in either
+    state."""
+    return [
+        "* inverters of X and Y, tripping low",
+        device("L1", "pmos", "SI", "X", "VDD", "VDD", p["inv_p"], 0.13),
+        device("L2", "nmos", "SI", "X", "VSS", "VSS", p["inv_n"], 0.13),
+        device("L3", "pmos", "RI", "Y", "VDD", "VDD", p["inv_p"], 0.13),
+        device("L4", "nmos", "RI", "Y", "VSS", "VSS", p["inv_n"], 0.13),
+        "* the set and reset levels inverted again, for the pull-ups",
+        device("L15", "pmos", "SB2", "SI", "VDD", "VDD", p["buf_p"], 0.13),
+        device("L16", "nmos", "SB2", "SI", "VSS", "VSS", p["buf_n"], 0.13),
+        device("L17", "pmos", "RB2", "RI", "VDD", "VDD", p["buf_p"], 0.13),
+        device("L18", "nmos", "RB2", "RI", "VSS", "VSS", p["buf_n"], 0.13),
+        "* output drivers: D up when X has lost, down when Y has lost",
+        device("L5", "pmos", "D", "SB2", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+        device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+        device("L7", "pmos", "DB", "RB2", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+        device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13),
         "* keeper",
         device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], 0.13),
         device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], 0.13),
@@ -252,7 +283,8 @@ def point(name, overrides, caps, pool):
     for key, value in overrides.items():
         if key not in BASE:
             raise ValueError(f"{name}: no size {key}")
-        p[key] = type(BASE[key])(value) if not isinstance(BASE[key], float) else float(value)
+        p[key] = value if isinstance(BASE[key], str) else int(value) if isinstance(BASE[key], int) and \
+            float(value).is_integer() else float(value)
     folder = ROOT / "build" / "map" / name
     shutil.rmtree(folder, ignore_errors=True)
     netlists = folder / "netlists"
