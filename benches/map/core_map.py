@@ -13,7 +13,8 @@ point replaces build/netlist/clkbuf.spice in the point's own copy of the leaf ne
 Usage: python3 benches/map/core_map.py [--jobs N] [--out FILE] POINTS_FILE... (from the repository root,
 after make netlists rtl build/extracted/core.spice). A points file holds one point a line, a name then
 NAME=VALUE overrides of BASE, or netlist=FILE, a core netlist to run as it is (the extracted core, to
-compare the map with); lines starting with # are comments. Every point's figures, or its
+compare the map with), or seeds=N, the point's own number of mismatch seeds; lines starting with # are
+comments. Every point's figures, or its
 failure, go to FILE (default doc/runs/core_map.txt), one block a point."""
 
 import argparse
@@ -249,6 +250,7 @@ def point(name, overrides, caps, pool):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
+    seeds = range(1, int(overrides.pop("seeds", len(SEEDS))) + 1)
     for key, value in overrides.items():
         if key not in BASE:
             raise ValueError(f"{name}: no size {key}")
@@ -274,7 +276,7 @@ def point(name, overrides, caps, pool):
         "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
         "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
     }
-    for seed in SEEDS:
+    for seed in seeds:
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
     return p, folder, jobs
@@ -298,8 +300,9 @@ def gather(p, folder, jobs, keep):
     if "trim_ff_hot" in results:
         figures["reach_ff_hot_mv"] = results["trim_ff_hot"]["half_range_mv"]
         figures["step_ff_hot_mv"] = results["trim_ff_hot"]["step_mv"]
-    offsets = [results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results]
-    if len(offsets) == len(SEEDS):
+    offsets = [value for key, value in results.items() if key.startswith("seed")]
+    if len(offsets) == sum(key.startswith("seed") for key in jobs):
+        figures["seeds"] = len(offsets)
         figures["sigma_ss_cold_mv"] = float(np.std(offsets, ddof=1))
         figures["mean_ss_cold_mv"] = float(np.mean(offsets))
         if "reach_ss_cold_mv" in figures:
@@ -335,7 +338,9 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time, one thread each")
     parser.add_argument("--out", default=str(ROOT / "doc" / "runs" / "core_map.txt"))
     parser.add_argument("--keep", action="store_true", help="keep the runs' records in build/map")
-    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset")
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset, unless a point gives seeds=N")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="run only these points of the files")
+    parser.add_argument("--append", action="store_true", help="keep FILE's blocks and add these points' after them")
     arguments = parser.parse_args()
     global SEEDS
     SEEDS = range(1, arguments.seeds + 1)
@@ -343,9 +348,13 @@ def main():
     out = Path(arguments.out)
     blocks = [f"core map ({' '.join(Path(f).name for f in arguments.files)}), {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC, "
               f"the schematic core with the drawn core's wiring (build/extracted/core.spice)"]
+    if arguments.append and out.exists():
+        blocks.insert(0, out.read_text().rstrip("\n"))
     with ThreadPoolExecutor(arguments.jobs) as pool:
         started = []
         for name, overrides in points(arguments.files):
+            if arguments.only and name not in arguments.only:
+                continue
             try:
                 started.append((name, overrides, point(name, overrides, caps, pool), time.time()))
             except ValueError as error:
