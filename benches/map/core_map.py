@@ -170,7 +170,11 @@ def core_netlist(p, caps):
     lines += fingers("M2", "nmos", "Q", "INN", "TAIL", "VSS", p["in_w"], p["in_l"], p["in_ng"], p["split"])
     lines += fingers("M8", "nmos", "P", "RFN", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
     lines += fingers("M9", "nmos", "Q", "RFP", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
-    lines.append(device("M7", "nmos", "TAIL", "CK", "VSS", "VSS", p["tail_w"], p["tail_l"], p["tail_ng"]))
+    if p["clkbuf"] == "tail":
+        lines.append("* the tail's own clock buffer; the precharge devices take CLK's phase at CK")
+        lines += clock_stages(p, "CK", "CKTB", "CKT", "K")
+    lines.append(device("M7", "nmos", "TAIL", "CKT" if p["clkbuf"] == "tail" else "CK", "VSS", "VSS",
+                        p["tail_w"], p["tail_l"], p["tail_ng"]))
     lines.append("* latch pairs")
     lines += fingers("M3", "nmos", "X", "Y", "P", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
     lines += fingers("M4", "nmos", "Y", "X", "Q", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
@@ -203,14 +207,22 @@ def core_netlist(p, caps):
     return "\n".join(lines) + "\n"
 
 
+def clock_stages(p, into, middle, out, name="M"):
+    """Two inverters, skewed for the rising edge at out."""
+    return [device(f"{name}1", "pmos", middle, into, "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
+            device(f"{name}2", "nmos", middle, into, "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
+            device(f"{name}3", "pmos", out, middle, "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
+            device(f"{name}4", "nmos", out, middle, "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
+
+
 def clkbuf_netlist(p):
+    """two: CLK through two inverters to CK; none: CK wired to CLK, which bounds what the buffer costs;
+    tail: CK wired to CLK for the precharge devices, and the tail behind two inverters of its own in
+    the core (a single stage would turn the slice's polarity round)."""
     lines = ["* clock buffer of a core map point, written by benches/map/core_map.py", ".subckt clkbuf VDD VSS CLK CK"]
     if p["clkbuf"] == "two":
-        lines += [device("M1", "pmos", "clock_inverted", "CLK", "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
-                  device("M2", "nmos", "clock_inverted", "CLK", "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
-                  device("M3", "pmos", "CK", "clock_inverted", "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
-                  device("M4", "nmos", "CK", "clock_inverted", "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
-    elif p["clkbuf"] == "none":
+        lines += clock_stages(p, "CLK", "clock_inverted", "CK")
+    elif p["clkbuf"] in ("none", "tail"):
         lines.append("R1 CLK CK 1")
     else:
         raise ValueError(f"no clock buffer {p['clkbuf']}")
@@ -254,7 +266,8 @@ def point(name, overrides, caps, pool):
     for key, value in overrides.items():
         if key not in BASE:
             raise ValueError(f"{name}: no size {key}")
-        p[key] = type(BASE[key])(value) if not isinstance(BASE[key], float) else float(value)
+        # a width may be given as a fraction where BASE holds a whole number
+        p[key] = value if isinstance(BASE[key], str) else int(value) if re.fullmatch(r"-?\d+", value) else float(value)
     folder = ROOT / "build" / "map" / name
     shutil.rmtree(folder, ignore_errors=True)
     netlists = folder / "netlists"
@@ -316,6 +329,9 @@ def gather(p, folder, jobs, keep):
             figures["slicer_power_tt_mw"] = 3 * float(found.group(1)) / 1e3
         else:
             failures.append("power_tt: the deck printed no slice_uw")
+        pin = re.search(r"^clk_pin_uw\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if pin:
+            figures["clk_pin_power_tt_uw"] = float(pin.group(1))
     if not keep:
         for run_folder in folder.iterdir():
             if run_folder.is_dir() and run_folder.name != "netlists":

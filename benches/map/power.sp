@@ -41,4 +41,7 @@ crouteb db 0 16f
 * four cycles settle; the supply's mean over the next eight whole periods
 .tran {per/4} {tedge+12.25*per}
 .meas tran slice_uw avg par('-1e6*v(vdd)*i(vdd)') from={tedge+4*per} to={tedge+12*per}
+* the charge that CLK's pin takes while it rises, at the supply: what a driver outside the slice spends on
+* this slice's clock load (with clkbuf none or tail, the core's clock devices)
+.meas tran clk_pin_uw avg par('1e6*v(vdd)*max(-i(vclk),0)') from={tedge+4*per} to={tedge+12*per}
 .end
