@@ -59,8 +59,10 @@ BASE = {
     "latch": "direct",
     "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
     "keep_p": 1, "keep_n": 0.5,
-    # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK
-    "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5,
+    # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK; or
+    # tail, the tail alone behind the buffer; or split, the output pmos and nmos on first stages of
+    # their own (ck1 for the pmos, ckb for the nmos)
+    "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5, "ckb_p": 1, "ckb_n": 1.5,
     # the drawn wiring, scaled: P and Q, X and Y, the latch's inner nets (SI, RI, D and DB inside the
     # core), every other net
     "wire_pq": 1.0, "wire_xy": 1.0, "wire_latch": 1.0, "wire_other": 1.0,
@@ -218,10 +220,20 @@ def clock_stages(p, into, middle, out, name="M"):
 def clkbuf_netlist(p):
     """two: CLK through two inverters to CK; none: CK wired to CLK, which bounds what the buffer costs;
     tail: CK wired to CLK for the precharge devices, and the tail behind two inverters of its own in
-    the core (a single stage would turn the slice's polarity round)."""
+    the core (a single stage would turn the slice's polarity round); split: as two, but the output's
+    pmos and nmos each on a first stage of its own."""
     lines = ["* clock buffer of a core map point, written by benches/map/core_map.py", ".subckt clkbuf VDD VSS CLK CK"]
     if p["clkbuf"] == "two":
         lines += clock_stages(p, "CLK", "clock_inverted", "CK")
+    elif p["clkbuf"] == "split":
+        # no current through the output stage: its nmos turns off on a small inverter of its own
+        # before the pmos turns on, and on at leisure after the pmos is off, which sets CK's fall
+        lines += [device("M1", "pmos", "pmos_gate", "CLK", "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
+                  device("M2", "nmos", "pmos_gate", "CLK", "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
+                  device("M5", "pmos", "nmos_gate", "CLK", "VDD", "VDD", p["ckb_p"], 0.13, 1, False),
+                  device("M6", "nmos", "nmos_gate", "CLK", "VSS", "VSS", p["ckb_n"], 0.13, 1, False),
+                  device("M3", "pmos", "CK", "pmos_gate", "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
+                  device("M4", "nmos", "CK", "nmos_gate", "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
     elif p["clkbuf"] in ("none", "tail"):
         lines.append("R1 CLK CK 1")
     else:
