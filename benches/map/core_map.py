@@ -1,7 +1,8 @@
 """Map of the comparator core's sizing against the figures that bind together: clock to D at ss_cold and
 ss_hot (benches/tcq.sp), the trim's reach at ss_cold and step at ff_hot (benches/trim.sp), the
 untrimmed offset's sigma and mean over ten seeds at ss_cold (the trim bench's search at code 32 alone)
-and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp).
+and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp);
+with --kick, the kickback at the slicer's input at tt (benches/kick.sp).
 
 Each point is the schematic core written out flat by this script from the sizes below, with the drawn
 core's wiring added net by net: every capacitor of the extracted core (build/extracted/core.spice, from
@@ -270,7 +271,7 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool):
+def point(name, overrides, caps, pool, kick=False):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
@@ -294,14 +295,16 @@ def point(name, overrides, caps, pool):
         core.write_text(core_netlist(p, caps))
     settings = [f"core={core}", f"netlists={netlists}"]
 
-    jobs = {
+    jobs = {} if kick == "only" else {
         "tcq_ss_cold": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_cold", "benches/tcq.sp", "ss_cold", *settings))),
         "tcq_ss_hot": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_hot", "benches/tcq.sp", "ss_hot", *settings))),
         "trim_ss_cold": pool.submit(lambda: measured("trim.py", run(folder / "trim_ss_cold", "benches/trim.sp", "ss_cold", *settings))),
         "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
         "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
     }
-    for seed in seeds:
+    if kick:
+        jobs["kick_tt"] = pool.submit(lambda: run(folder / "kick_tt", "benches/kick.sp", "tt", *settings))
+    for seed in seeds if kick != "only" else ():
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
     return p, folder, jobs
@@ -326,7 +329,7 @@ def gather(p, folder, jobs, keep):
         figures["reach_ff_hot_mv"] = results["trim_ff_hot"]["half_range_mv"]
         figures["step_ff_hot_mv"] = results["trim_ff_hot"]["step_mv"]
     offsets = [value for key, value in results.items() if key.startswith("seed")]
-    if len(offsets) == sum(key.startswith("seed") for key in jobs):
+    if offsets and len(offsets) == sum(key.startswith("seed") for key in jobs):
         figures["seeds"] = len(offsets)
         figures["sigma_ss_cold_mv"] = float(np.std(offsets, ddof=1))
         figures["mean_ss_cold_mv"] = float(np.mean(offsets))
@@ -344,6 +347,12 @@ def gather(p, folder, jobs, keep):
         pin = re.search(r"^clk_pin_uw\s*=\s*([-+0-9.eE]+)", log, re.M)
         if pin:
             figures["clk_pin_power_tt_uw"] = float(pin.group(1))
+    if "kick_tt" in results:
+        found = re.search(r"^peak_mv\s*=\s*([-+0-9.eE]+)", (results["kick_tt"] / "run.log").read_text(), re.M)
+        if found:
+            figures["kick_tt_mv"] = float(found.group(1))
+        else:
+            failures.append("kick_tt: the deck printed no peak_mv")
     if not keep:
         for run_folder in folder.iterdir():
             if run_folder.is_dir() and run_folder.name != "netlists":
@@ -368,6 +377,8 @@ def main():
     parser.add_argument("--keep", action="store_true", help="keep the runs' records in build/map")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset, unless a point gives seeds=N")
     parser.add_argument("--only", nargs="+", metavar="NAME", help="run only these points of the files")
+    parser.add_argument("--kick", action="store_true", help="add the kickback at tt (benches/kick.sp, three slices)")
+    parser.add_argument("--kick-only", action="store_true", help="the kickback alone, for points already mapped")
     parser.add_argument("--append", action="store_true", help="keep FILE's blocks and add these points' after them")
     arguments = parser.parse_args()
     global SEEDS
@@ -384,7 +395,7 @@ def main():
             if arguments.only and name not in arguments.only:
                 continue
             try:
-                started.append((name, overrides, point(name, overrides, caps, pool), time.time()))
+                started.append((name, overrides, point(name, overrides, caps, pool, "only" if arguments.kick_only else arguments.kick), time.time()))
             except ValueError as error:
                 started.append((name, overrides, error, time.time()))
         for name, overrides, begun, start in started:
@@ -392,7 +403,8 @@ def main():
                 figures, failures = {}, [str(begun)]
             else:
                 p, figures, failures = gather(*begun, arguments.keep)
-            text = [f"{name}: {' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
+            text = [f"{name}{' (kickback alone)' if arguments.kick_only else ''}: "
+                    f"{' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
             text += [f"  {key} = {value:.4g}" for key, value in figures.items()]
             text += [f"  failed: {failure}" for failure in failures]
             text.append(f"  (done {time.time() - start:.0f} s after it was queued)")
