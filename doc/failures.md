@@ -382,3 +382,36 @@ power_mw is the worse pattern's: 1.929 mW over PRBS, 2.030 mW over the stretch's
 (its first, which follows a PRBS symbol, draws 1.867 mW), with 0 errors over all 80 symbols
 (benches/run_tt.sh benches/pam4.sp, tt, extracted core, 2026-12-26 14:19 UTC). The row misses its
 2 mW limit by 0.03 mW. Fix: none yet, the circuits are unchanged. Open.
+
+## Core map, comparator group: sizings that failed or came out badly
+
+Map runs of 2026-12-26 (benches/map/core_map.py on benches/map/comparator.points, results in
+doc/runs/core_map_comparator.txt): the schematic core with the drawn core's wiring, not a redrawn
+core. None of these sizings was adopted; the drawn core is unchanged.
+1. Latch NMOS at 5 um, or at 0.13 um or 0.3 um long: one or two of 20 seeds at ss_cold stopped the
+   offset search with "an undecided comparator away from the crossing" (points ln5, ln_l13,
+   ln_l30), and clock to D was no better (500, 540 and 512 ps against 493 ps at ss_cold). The cause
+   was not looked into; the latch NMOS stay 10 um at 0.2 um.
+2. Precharge devices below 6 um kept part of the last decision: X and Y at 3 um gave 4.1 mV of
+   hysteresis at ss_cold and 9.7 mV at ss_hot, at 4 um 1.0 and 1.7 mV; P and Q at 4 um -1.5 and
+   -4.5 mV. CK falls about 150 ps after CLK at ss_cold, so precharge has about 400 ps. Making CK
+   fall sooner (the output NMOS of the clock buffer at 9 um) won back only part of it (0.9 and 0.7
+   mV; -0.6 and -2.7 mV). All four stay at 6 um.
+3. Pairs of 30 um kept the last decision on P and Q at ss_hot (-2.6 mV at 0.3 um long, -1.2 mV at
+   0.2 um), since P and Q carry more capacitance. P and Q precharge at 8 um brought it to -0.09 mV
+   for 9 uW more.
+4. Clock buffer removed (CK wired to CLK) or kept for the tail alone: 439 and 468 ps at ss_cold, but
+   1.9 and 2.4 to 2.8 mV of hysteresis at ss_cold and a mean offset 2.4 to 4 mV higher. The
+   buffer's slow fall holds the evaluation until about 650 ps after the edge. On CLK's own phase
+   evaluation ends at 500 ps, and within about 1.3 mV of the threshold D still lies between 0.5
+   and 0.9 V when precharge begins (ck_none_b, tcq record at ss_cold with the core's nodes saved),
+   so the keeper holds the last decision. With the tail alone buffered, the slice also drew 707 uW
+   against 618, because the tail stays on through the buffer's fall delay while precharge has
+   begun. Neither was adopted. Even with the fastest StrongArm sizes mapped, the core on CLK still
+   read 0.57 mV at ss_cold (cand_speed_none).
+5. Output stage of the clock buffer split, each output device behind its own first stage so that
+   no current flows through the output stage: 624 uW against 618. The buffer's power goes into
+   charging its nodes, not into that current. Dropped.
+6. The first half-size buffer point (ck_half) stopped on a parse error: the map script read every
+   override as BASE's type, and 7.5 is not an integer. It now reads whole numbers as integers and
+   anything else as a float, and the point ran again as ck_half_b.
