@@ -1,7 +1,8 @@
 """Map of the comparator core's sizing against the figures that bind together: clock to D at ss_cold and
 ss_hot (benches/tcq.sp), the trim's reach at ss_cold and step at ff_hot (benches/trim.sp), the
 untrimmed offset's sigma and mean over ten seeds at ss_cold (the trim bench's search at code 32 alone)
-and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp).
+and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp);
+with --kick, the kickback at the slicer's input at tt (benches/kick.sp).
 
 Each point is the schematic core written out flat by this script from the sizes below, with the drawn
 core's wiring added net by net: every capacitor of the extracted core (build/extracted/core.spice, from
@@ -13,7 +14,8 @@ point replaces build/netlist/clkbuf.spice in the point's own copy of the leaf ne
 Usage: python3 benches/map/core_map.py [--jobs N] [--out FILE] POINTS_FILE... (from the repository root,
 after make netlists rtl build/extracted/core.spice). A points file holds one point a line, a name then
 NAME=VALUE overrides of BASE, or netlist=FILE, a core netlist to run as it is (the extracted core, to
-compare the map with); lines starting with # are comments. Every point's figures, or its
+compare the map with), or seeds=N, the point's own number of mismatch seeds; lines starting with # are
+comments. Every point's figures, or its
 failure, go to FILE (default doc/runs/core_map.txt), one block a point."""
 
 import argparse
@@ -58,8 +60,10 @@ BASE = {
     "latch": "direct",
     "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
     "keep_p": 1, "keep_n": 0.5, "buf_p": 1, "buf_n": 0.5,
-    # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK
-    "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5,
+    # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK; or
+    # tail, the tail alone behind the buffer; or split, the output pmos and nmos on first stages of
+    # their own (ck1 for the pmos, ckb for the nmos)
+    "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5, "ckb_p": 1, "ckb_n": 1.5,
     # the drawn wiring, scaled: P and Q, X and Y, the latch's inner nets (SI, RI, D and DB inside the
     # core), every other net
     "wire_pq": 1.0, "wire_xy": 1.0, "wire_latch": 1.0, "wire_other": 1.0,
@@ -200,7 +204,11 @@ def core_netlist(p, caps):
     lines += fingers("M2", "nmos", "Q", "INN", "TAIL", "VSS", p["in_w"], p["in_l"], p["in_ng"], p["split"])
     lines += fingers("M8", "nmos", "P", "RFN", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
     lines += fingers("M9", "nmos", "Q", "RFP", "TAIL", "VSS", p["ref_w"], p["ref_l"], p["ref_ng"], p["split"])
-    lines.append(device("M7", "nmos", "TAIL", "CK", "VSS", "VSS", p["tail_w"], p["tail_l"], p["tail_ng"]))
+    if p["clkbuf"] == "tail":
+        lines.append("* the tail's own clock buffer; the precharge devices take CLK's phase at CK")
+        lines += clock_stages(p, "CK", "CKTB", "CKT", "K")
+    lines.append(device("M7", "nmos", "TAIL", "CKT" if p["clkbuf"] == "tail" else "CK", "VSS", "VSS",
+                        p["tail_w"], p["tail_l"], p["tail_ng"]))
     lines.append("* latch pairs")
     lines += fingers("M3", "nmos", "X", "Y", "P", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
     lines += fingers("M4", "nmos", "Y", "X", "Q", "VSS", p["ln_w"], p["ln_l"], p["ln_ng"], p["split"])
@@ -233,14 +241,32 @@ def core_netlist(p, caps):
     return "\n".join(lines) + "\n"
 
 
+def clock_stages(p, into, middle, out, name="M"):
+    """Two inverters, skewed for the rising edge at out."""
+    return [device(f"{name}1", "pmos", middle, into, "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
+            device(f"{name}2", "nmos", middle, into, "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
+            device(f"{name}3", "pmos", out, middle, "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
+            device(f"{name}4", "nmos", out, middle, "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
+
+
 def clkbuf_netlist(p):
+    """two: CLK through two inverters to CK; none: CK wired to CLK, which bounds what the buffer costs;
+    tail: CK wired to CLK for the precharge devices, and the tail behind two inverters of its own in
+    the core (a single stage would turn the slice's polarity round); split: as two, but the output's
+    pmos and nmos each on a first stage of its own."""
     lines = ["* clock buffer of a core map point, written by benches/map/core_map.py", ".subckt clkbuf VDD VSS CLK CK"]
     if p["clkbuf"] == "two":
-        lines += [device("M1", "pmos", "clock_inverted", "CLK", "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
-                  device("M2", "nmos", "clock_inverted", "CLK", "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
-                  device("M3", "pmos", "CK", "clock_inverted", "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
-                  device("M4", "nmos", "CK", "clock_inverted", "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
-    elif p["clkbuf"] == "none":
+        lines += clock_stages(p, "CLK", "clock_inverted", "CK")
+    elif p["clkbuf"] == "split":
+        # no current through the output stage: its nmos turns off on a small inverter of its own
+        # before the pmos turns on, and on at leisure after the pmos is off, which sets CK's fall
+        lines += [device("M1", "pmos", "pmos_gate", "CLK", "VDD", "VDD", p["ck1_p"], 0.13, max(1, round(p["ck1_p"] / 2)), False),
+                  device("M2", "nmos", "pmos_gate", "CLK", "VSS", "VSS", p["ck1_n"], 0.13, max(1, round(p["ck1_n"] / 2.5)), False),
+                  device("M5", "pmos", "nmos_gate", "CLK", "VDD", "VDD", p["ckb_p"], 0.13, 1, False),
+                  device("M6", "nmos", "nmos_gate", "CLK", "VSS", "VSS", p["ckb_n"], 0.13, 1, False),
+                  device("M3", "pmos", "CK", "pmos_gate", "VDD", "VDD", p["ck2_p"], 0.13, max(1, round(p["ck2_p"] / 3.5)), False),
+                  device("M4", "nmos", "CK", "nmos_gate", "VSS", "VSS", p["ck2_n"], 0.13, max(1, round(p["ck2_n"] / 1.5)), False)]
+    elif p["clkbuf"] in ("none", "tail"):
         lines.append("R1 CLK CK 1")
     else:
         raise ValueError(f"no clock buffer {p['clkbuf']}")
@@ -276,15 +302,16 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool):
+def point(name, overrides, caps, pool, kick=False):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
+    seeds = range(1, int(overrides.pop("seeds", len(SEEDS))) + 1)
     for key, value in overrides.items():
         if key not in BASE:
             raise ValueError(f"{name}: no size {key}")
-        p[key] = value if isinstance(BASE[key], str) else int(value) if isinstance(BASE[key], int) and \
-            float(value).is_integer() else float(value)
+        # a width may be given as a fraction where BASE holds a whole number
+        p[key] = value if isinstance(BASE[key], str) else int(value) if re.fullmatch(r"-?\d+", value) else float(value)
     folder = ROOT / "build" / "map" / name
     shutil.rmtree(folder, ignore_errors=True)
     netlists = folder / "netlists"
@@ -299,14 +326,16 @@ def point(name, overrides, caps, pool):
         core.write_text(core_netlist(p, caps))
     settings = [f"core={core}", f"netlists={netlists}"]
 
-    jobs = {
+    jobs = {} if kick == "only" else {
         "tcq_ss_cold": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_cold", "benches/tcq.sp", "ss_cold", *settings))),
         "tcq_ss_hot": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_hot", "benches/tcq.sp", "ss_hot", *settings))),
         "trim_ss_cold": pool.submit(lambda: measured("trim.py", run(folder / "trim_ss_cold", "benches/trim.sp", "ss_cold", *settings))),
         "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
         "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
     }
-    for seed in SEEDS:
+    if kick:
+        jobs["kick_tt"] = pool.submit(lambda: run(folder / "kick_tt", "benches/kick.sp", "tt", *settings))
+    for seed in seeds if kick != "only" else ():
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
     return p, folder, jobs
@@ -330,8 +359,9 @@ def gather(p, folder, jobs, keep):
     if "trim_ff_hot" in results:
         figures["reach_ff_hot_mv"] = results["trim_ff_hot"]["half_range_mv"]
         figures["step_ff_hot_mv"] = results["trim_ff_hot"]["step_mv"]
-    offsets = [results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results]
-    if len(offsets) == len(SEEDS):
+    offsets = [value for key, value in results.items() if key.startswith("seed")]
+    if offsets and len(offsets) == sum(key.startswith("seed") for key in jobs):
+        figures["seeds"] = len(offsets)
         figures["sigma_ss_cold_mv"] = float(np.std(offsets, ddof=1))
         figures["mean_ss_cold_mv"] = float(np.mean(offsets))
         if "reach_ss_cold_mv" in figures:
@@ -345,6 +375,15 @@ def gather(p, folder, jobs, keep):
             figures["slicer_power_tt_mw"] = 3 * float(found.group(1)) / 1e3
         else:
             failures.append("power_tt: the deck printed no slice_uw")
+        pin = re.search(r"^clk_pin_uw\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if pin:
+            figures["clk_pin_power_tt_uw"] = float(pin.group(1))
+    if "kick_tt" in results:
+        found = re.search(r"^peak_mv\s*=\s*([-+0-9.eE]+)", (results["kick_tt"] / "run.log").read_text(), re.M)
+        if found:
+            figures["kick_tt_mv"] = float(found.group(1))
+        else:
+            failures.append("kick_tt: the deck printed no peak_mv")
     if not keep:
         for run_folder in folder.iterdir():
             if run_folder.is_dir() and run_folder.name != "netlists":
@@ -367,7 +406,11 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time, one thread each")
     parser.add_argument("--out", default=str(ROOT / "doc" / "runs" / "core_map.txt"))
     parser.add_argument("--keep", action="store_true", help="keep the runs' records in build/map")
-    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset")
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset, unless a point gives seeds=N")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="run only these points of the files")
+    parser.add_argument("--kick", action="store_true", help="add the kickback at tt (benches/kick.sp, three slices)")
+    parser.add_argument("--kick-only", action="store_true", help="the kickback alone, for points already mapped")
+    parser.add_argument("--append", action="store_true", help="keep FILE's blocks and add these points' after them")
     arguments = parser.parse_args()
     global SEEDS
     SEEDS = range(1, arguments.seeds + 1)
@@ -375,11 +418,15 @@ def main():
     out = Path(arguments.out)
     blocks = [f"core map ({' '.join(Path(f).name for f in arguments.files)}), {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC, "
               f"the schematic core with the drawn core's wiring (build/extracted/core.spice)"]
+    if arguments.append and out.exists():
+        blocks.insert(0, out.read_text().rstrip("\n"))
     with ThreadPoolExecutor(arguments.jobs) as pool:
         started = []
         for name, overrides in points(arguments.files):
+            if arguments.only and name not in arguments.only:
+                continue
             try:
-                started.append((name, overrides, point(name, overrides, caps, pool), time.time()))
+                started.append((name, overrides, point(name, overrides, caps, pool, "only" if arguments.kick_only else arguments.kick), time.time()))
             except ValueError as error:
                 started.append((name, overrides, error, time.time()))
         for name, overrides, begun, start in started:
@@ -387,7 +434,8 @@ def main():
                 figures, failures = {}, [str(begun)]
             else:
                 p, figures, failures = gather(*begun, arguments.keep)
-            text = [f"{name}: {' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
+            text = [f"{name}{' (kickback alone)' if arguments.kick_only else ''}: "
+                    f"{' '.join(f'{k}={v}' for k, v in overrides.items()) or 'the sizes as drawn'}"]
             text += [f"  {key} = {value:.4g}" for key, value in figures.items()]
             text += [f"  failed: {failure}" for failure in failures]
             text.append(f"  (done {time.time() - start:.0f} s after it was queued)")
