@@ -54,10 +54,15 @@ BASE = {
     "unit_w": 0.15, "unit_l": 0.16, "trim": "ngate",
     # gate capacitors
     "gate_w": 3, "gate_l": 2,
-    # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper
-    "latch": "direct",
-    "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
-    "keep_p": 1, "keep_n": 0.5,
+    # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper. Drivers
+    # direct (D up from X, down from RI) or stacked (D's pull-up also through a pmos on RI, of width
+    # stack_w, so that it is cut once Y falls); keeper cross (cross-coupled inverters), gated (each half
+    # through an enable of width en_p or en_n that cuts it when its output must move: the pull-down of
+    # D through an nmos on X, its pull-up through a pmos on RI) or none; comp_w 0 leaves out the
+    # compensation capacitors
+    "latch": "direct", "keeper": "cross",
+    "inv_p": 1.5, "inv_n": 0.3, "up_w": 2.0, "up_ng": 2, "down_w": 1.0, "comp_w": 1.0,
+    "keep_p": 1.0, "keep_n": 0.5, "keep_l": 0.13, "en_p": 1.0, "en_n": 0.5, "stack_w": 4.0,
     # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK
     "clkbuf": "two", "ck1_p": 6, "ck1_n": 15, "ck2_p": 21, "ck2_n": 4.5,
     # the drawn wiring, scaled: P and Q, X and Y, the latch's inner nets (SI, RI, D and DB inside the
@@ -134,28 +139,57 @@ def trim_array(side, node, bits, half, p):
 
 
 def srlatch(p):
-    if p["latch"] != "direct":
-        raise ValueError(f"no latch {p['latch']}")
-    return [
+    """The set-reset latch after X and Y; the inner nets of stacks and gated keepers (UD, UDB, KN, KNB,
+    KP, KPB) get no drawn wiring, since the drawn core lacks them."""
+    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "none"):
+        raise ValueError(f"no latch {p['latch']} with keeper {p['keeper']}")
+    lines = [
         "* inverters of X and Y, skewed for the falling input",
         device("L1", "pmos", "SI", "X", "VDD", "VDD", p["inv_p"], 0.13),
         device("L2", "nmos", "SI", "X", "VSS", "VSS", p["inv_n"], 0.13),
         device("L3", "pmos", "RI", "Y", "VDD", "VDD", p["inv_p"], 0.13),
         device("L4", "nmos", "RI", "Y", "VSS", "VSS", p["inv_n"], 0.13),
-        "* output drivers: D up from X, down from RI; DB the other way round",
-        device("L5", "pmos", "D", "X", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
-        device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
-        device("L7", "pmos", "DB", "Y", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
-        device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13),
-        "* compensation: X and Y see the same gate load whatever D holds",
-        device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
-        device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13),
-        "* keeper",
-        device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], 0.13),
-        device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], 0.13),
-        device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], 0.13),
-        device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], 0.13),
     ]
+    if p["latch"] == "direct":
+        lines += ["* output drivers: D up from X, down from RI; DB the other way round",
+                  device("L5", "pmos", "D", "X", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+                  device("L7", "pmos", "DB", "Y", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13)]
+    else:
+        lines += ["* output drivers: D up from X through a pmos on RI, which cuts the pull-up once Y falls, so",
+                  "* that D's pull-up and pull-down never conduct together; the device on X at the output, so",
+                  "* that X sees the same source (VDD through the enable) whatever D holds; DB the other way round",
+                  device("L5", "pmos", "D", "X", "UD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L15", "pmos", "UD", "RI", "VDD", "VDD", p["stack_w"], 0.13, p["up_ng"]),
+                  device("L7", "pmos", "DB", "Y", "UDB", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L16", "pmos", "UDB", "SI", "VDD", "VDD", p["stack_w"], 0.13, p["up_ng"]),
+                  device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+                  device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13)]
+    if p["comp_w"] > 0:
+        lines += ["* compensation: X and Y see the same gate load whatever D holds",
+                  device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
+                  device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13)]
+    if p["keeper"] == "cross":
+        lines += ["* keeper",
+                  device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], p["keep_l"])]
+    elif p["keeper"] == "gated":
+        lines += ["* keeper, whole while X and Y are high (precharge); the half that would fight an output's",
+                  "* move is cut as the decision starts it: D's pull-down by X falling, D's pull-up by RI",
+                  "* rising. The enables sit on the supplies, so X and Y see the same source and drain",
+                  "* (the supply) whatever D holds",
+                  device("L9", "pmos", "DB", "D", "KPB", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L17", "pmos", "KPB", "SI", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L19", "pmos", "KP", "RI", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    return lines
 
 
 def core_netlist(p, caps):
