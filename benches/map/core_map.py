@@ -58,7 +58,8 @@ BASE = {
     # direct (D up from X, down from RI) or stacked (D's pull-up also through a pmos on RI, of width
     # stack_w, so that it is cut once Y falls); keeper cross (cross-coupled inverters), gated (each half
     # through an enable of width en_p or en_n that cuts it when its output must move: the pull-down of
-    # D through an nmos on X, its pull-up through a pmos on RI) or none; comp_w 0 leaves out the
+    # D through an nmos on X, its pull-up through a pmos on RI), clocked (the pull-downs as gated, the
+    # pull-ups through a pmos on CK, so on in precharge alone) or none; comp_w 0 leaves out the
     # compensation capacitors
     "latch": "direct", "keeper": "cross",
     "inv_p": 1.5, "inv_n": 0.3, "up_w": 2.0, "up_ng": 2, "down_w": 1.0, "comp_w": 1.0,
@@ -141,7 +142,7 @@ def trim_array(side, node, bits, half, p):
 def srlatch(p):
     """The set-reset latch after X and Y; the inner nets of stacks and gated keepers (UD, UDB, KN, KNB,
     KP, KPB) get no drawn wiring, since the drawn core lacks them."""
-    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "none"):
+    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "clocked", "none"):
         raise ValueError(f"no latch {p['latch']} with keeper {p['keeper']}")
     lines = [
         "* inverters of X and Y, skewed for the falling input",
@@ -187,6 +188,17 @@ def srlatch(p):
                   device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
                   device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
                   device("L19", "pmos", "KP", "RI", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    elif p["keeper"] == "clocked":
+        lines += ["* keeper: the pull-ups on in precharge alone (CK low), where they resolve outputs that a",
+                  "* late decision left both low; the pull-downs cut by X or Y falling, as in the gated keeper",
+                  device("L9", "pmos", "DB", "D", "KPB", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L17", "pmos", "KPB", "CK", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L19", "pmos", "KP", "CK", "VDD", "VDD", p["en_p"], 0.13),
                   device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
                   device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
     return lines
@@ -279,7 +291,35 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool):
+def undecided(folder):
+    """The trials of a window run: (input at the dac in mV, decision), each checked to follow a 0."""
+    record = read(folder / "record.txt", ["clk", "vin", "source", "d", "phase", "vdd"])
+    vdd, edges, period, inputs, phase = sweep(record)
+    decided = decisions(record, "d", edges, period, vdd)
+    trial = np.nonzero(phase > 0.5)[0]
+    if not len(trial) or np.any(decided[trial - 1] != 0):
+        raise MeasureError(f"{folder.name}: a trial did not follow a 0")
+    return at(record["time"], record["source"], edges[trial]) * 1e3, decided[trial]
+
+
+def window(folder, corner, settings):
+    """The span of inputs at code 32 that leaves D short of a logic level a period after the edge (in
+    uV, one fine step added; 0 where no trial of the fine sweep was undecided): a sweep of +-4 mV by
+    0.2 mV finds the crossing, a second of +-0.3 mV about it by 0.01 mV reads the span."""
+    inputs, decided = undecided(run(folder / f"window_{corner}_coarse", "benches/map/window.sp", corner, *settings))
+    zeros, ones = inputs[decided == 0], inputs[decided == 1]
+    if not len(zeros) or not len(ones):
+        raise MeasureError(f"{folder.name}: no crossing within +-4 mV at code 32")
+    centre = (zeros[zeros < ones.min()].max(initial=zeros.min()) + ones.min()) / 2
+    inputs, decided = undecided(run(folder / f"window_{corner}", "benches/map/window.sp", corner, *settings,
+                                    f"centre={centre:.4f}m", "span=0.3m", "trials=60"))
+    if np.any(decided[[0, -1]] < 0):
+        raise MeasureError(f"{folder.name}: the undecided span reaches the fine sweep's edge")
+    span = inputs[decided < 0]
+    return (np.ptp(span) + 0.01) * 1e3 if len(span) else 0.0
+
+
+def point(name, overrides, caps, pool, windows=False):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
@@ -308,6 +348,9 @@ def point(name, overrides, caps, pool):
         "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
         "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
     }
+    if windows:
+        for corner in ("ss_cold", "ss_hot"):
+            jobs[f"window_{corner}"] = pool.submit(lambda corner=corner: window(folder, corner, settings))
     for seed in SEEDS:
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
@@ -327,6 +370,9 @@ def gather(p, folder, jobs, keep):
             tcq = results[f"tcq_{corner}"]
             figures[f"tcq_{corner}_ps"] = tcq["delay_ps"]
             figures[f"hysteresis_{corner}_mv"] = tcq["threshold_after0_mv"] - tcq["threshold_after1_mv"]
+    for corner in ("ss_cold", "ss_hot"):
+        if f"window_{corner}" in results:
+            figures[f"undecided_{corner}_uv"] = results[f"window_{corner}"]
     if "trim_ss_cold" in results:
         figures["reach_ss_cold_mv"] = results["trim_ss_cold"]["half_range_mv"]
     if "trim_ff_hot" in results:
@@ -370,6 +416,8 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "runs" / "core_map.txt"))
     parser.add_argument("--keep", action="store_true", help="keep the runs' records in build/map")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch seeds for the untrimmed offset")
+    parser.add_argument("--windows", action="store_true",
+                        help="the input span left undecided at ss_cold and ss_hot (benches/map/window.sp)")
     arguments = parser.parse_args()
     global SEEDS
     SEEDS = range(1, arguments.seeds + 1)
@@ -381,7 +429,7 @@ def main():
         started = []
         for name, overrides in points(arguments.files):
             try:
-                started.append((name, overrides, point(name, overrides, caps, pool), time.time()))
+                started.append((name, overrides, point(name, overrides, caps, pool, arguments.windows), time.time()))
             except ValueError as error:
                 started.append((name, overrides, error, time.time()))
         for name, overrides, begun, start in started:
