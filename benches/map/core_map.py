@@ -59,8 +59,8 @@ BASE = {
     # stack_w, so that it is cut once Y falls); keeper cross (cross-coupled inverters), gated (each half
     # through an enable of width en_p or en_n that cuts it when its output must move: the pull-down of
     # D through an nmos on X, its pull-up through a pmos on RI), clocked (the pull-downs as gated, the
-    # pull-ups through a pmos on CK, so on in precharge alone) or none; comp_w 0 leaves out the
-    # compensation capacitors
+    # pull-ups through a pmos on CK, so on in precharge alone), ncut (the pull-downs as gated, the
+    # pull-ups plain) or none; comp_w 0 leaves out the compensation capacitors
     "latch": "direct", "keeper": "cross",
     "inv_p": 1.5, "inv_n": 0.3, "up_w": 2.0, "up_ng": 2, "down_w": 1.0, "comp_w": 1.0,
     "keep_p": 1.0, "keep_n": 0.5, "keep_l": 0.13, "en_p": 1.0, "en_n": 0.5, "stack_w": 4.0,
@@ -142,7 +142,7 @@ def trim_array(side, node, bits, half, p):
 def srlatch(p):
     """The set-reset latch after X and Y; the inner nets of stacks and gated keepers (UD, UDB, KN, KNB,
     KP, KPB) get no drawn wiring, since the drawn core lacks them."""
-    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "clocked", "none"):
+    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "clocked", "ncut", "none"):
         raise ValueError(f"no latch {p['latch']} with keeper {p['keeper']}")
     lines = [
         "* inverters of X and Y, skewed for the falling input",
@@ -199,6 +199,15 @@ def srlatch(p):
                   device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
                   device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
                   device("L19", "pmos", "KP", "CK", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    elif p["keeper"] == "ncut":
+        lines += ["* keeper: the pull-downs cut by X or Y falling, as in the gated keeper, so that none fights",
+                  "* the rise of an output; the pull-ups plain, which resolve outputs left both low",
+                  device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], p["keep_l"]),
                   device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
                   device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
     return lines
