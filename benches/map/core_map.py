@@ -56,10 +56,16 @@ BASE = {
     "unit_w": 0.15, "unit_l": 0.16, "trim": "ngate",
     # gate capacitors
     "gate_w": 3, "gate_l": 2,
-    # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper
-    "latch": "direct",
-    "inv_p": 1.5, "inv_n": 0.3, "up_w": 2, "up_ng": 2, "down_w": 1, "comp_w": 1,
-    "keep_p": 1, "keep_n": 0.5, "buf_p": 1, "buf_n": 0.5,
+    # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper. Drivers
+    # direct (D up from X, down from RI) or stacked (D's pull-up also through a pmos on RI, of width
+    # stack_w, so that it is cut once Y falls); keeper cross (cross-coupled inverters), gated (each half
+    # through an enable of width en_p or en_n that cuts it when its output must move: the pull-down of
+    # D through an nmos on X, its pull-up through a pmos on RI), clocked (the pull-downs as gated, the
+    # pull-ups through a pmos on CK, so on in precharge alone), ncut (the pull-downs as gated, the
+    # pull-ups plain) or none; comp_w 0 leaves out the compensation capacitors
+    "latch": "direct", "keeper": "cross",
+    "inv_p": 1.5, "inv_n": 0.3, "up_w": 2.0, "up_ng": 2, "down_w": 1.0, "comp_w": 1.0,
+    "keep_p": 1.0, "keep_n": 0.5, "keep_l": 0.13, "buf_p": 1.0, "buf_n": 0.5, "en_p": 1.0, "en_n": 0.5, "stack_w": 4.0,
     # clock buffer: first and second stage widths, pmos and nmos (two); or none, CK wired to CLK; or
     # tail, the tail alone behind the buffer; or split, the output pmos and nmos on first stages of
     # their own (ck1 for the pmos, ckb for the nmos)
@@ -138,30 +144,79 @@ def trim_array(side, node, bits, half, p):
 
 
 def srlatch(p):
+    """The set-reset latch after X and Y; the inner nets of stacks and gated keepers (UD, UDB, KN, KNB,
+    KP, KPB) get no drawn wiring, since the drawn core lacks them."""
     if p["latch"] == "buffered":
         return buffered_latch(p)
-    if p["latch"] != "direct":
-        raise ValueError(f"no latch {p['latch']}")
-    return [
+    if p["latch"] not in ("direct", "stacked") or p["keeper"] not in ("cross", "gated", "clocked", "ncut", "none"):
+        raise ValueError(f"no latch {p['latch']} with keeper {p['keeper']}")
+    lines = [
         "* inverters of X and Y, skewed for the falling input",
         device("L1", "pmos", "SI", "X", "VDD", "VDD", p["inv_p"], 0.13),
         device("L2", "nmos", "SI", "X", "VSS", "VSS", p["inv_n"], 0.13),
         device("L3", "pmos", "RI", "Y", "VDD", "VDD", p["inv_p"], 0.13),
         device("L4", "nmos", "RI", "Y", "VSS", "VSS", p["inv_n"], 0.13),
-        "* output drivers: D up from X, down from RI; DB the other way round",
-        device("L5", "pmos", "D", "X", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
-        device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
-        device("L7", "pmos", "DB", "Y", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
-        device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13),
-        "* compensation: X and Y see the same gate load whatever D holds",
-        device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
-        device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13),
-        "* keeper",
-        device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], 0.13),
-        device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], 0.13),
-        device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], 0.13),
-        device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], 0.13),
     ]
+    if p["latch"] == "direct":
+        lines += ["* output drivers: D up from X, down from RI; DB the other way round",
+                  device("L5", "pmos", "D", "X", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+                  device("L7", "pmos", "DB", "Y", "VDD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13)]
+    else:
+        lines += ["* output drivers: D up from X through a pmos on RI, which cuts the pull-up once Y falls, so",
+                  "* that D's pull-up and pull-down never conduct together; the device on X at the output, so",
+                  "* that X sees the same source (VDD through the enable) whatever D holds; DB the other way round",
+                  device("L5", "pmos", "D", "X", "UD", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L15", "pmos", "UD", "RI", "VDD", "VDD", p["stack_w"], 0.13, p["up_ng"]),
+                  device("L7", "pmos", "DB", "Y", "UDB", "VDD", p["up_w"], 0.13, p["up_ng"]),
+                  device("L16", "pmos", "UDB", "SI", "VDD", "VDD", p["stack_w"], 0.13, p["up_ng"]),
+                  device("L6", "nmos", "D", "RI", "VSS", "VSS", p["down_w"], 0.13),
+                  device("L8", "nmos", "DB", "SI", "VSS", "VSS", p["down_w"], 0.13)]
+    if p["comp_w"] > 0:
+        lines += ["* compensation: X and Y see the same gate load whatever D holds",
+                  device("L13", "pmos", "DB", "X", "DB", "VDD", p["comp_w"], 0.13),
+                  device("L14", "pmos", "D", "Y", "D", "VDD", p["comp_w"], 0.13)]
+    if p["keeper"] == "cross":
+        lines += ["* keeper",
+                  device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L10", "nmos", "DB", "D", "VSS", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L12", "nmos", "D", "DB", "VSS", "VSS", p["keep_n"], p["keep_l"])]
+    elif p["keeper"] == "gated":
+        lines += ["* keeper, whole while X and Y are high (precharge); the half that would fight an output's",
+                  "* move is cut as the decision starts it: D's pull-down by X falling, D's pull-up by RI",
+                  "* rising. The enables sit on the supplies, so X and Y see the same source and drain",
+                  "* (the supply) whatever D holds",
+                  device("L9", "pmos", "DB", "D", "KPB", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L17", "pmos", "KPB", "SI", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L19", "pmos", "KP", "RI", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    elif p["keeper"] == "clocked":
+        lines += ["* keeper: the pull-ups on in precharge alone (CK low), where they resolve outputs that a",
+                  "* late decision left both low; the pull-downs cut by X or Y falling, as in the gated keeper",
+                  device("L9", "pmos", "DB", "D", "KPB", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L17", "pmos", "KPB", "CK", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "KP", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L19", "pmos", "KP", "CK", "VDD", "VDD", p["en_p"], 0.13),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    elif p["keeper"] == "ncut":
+        lines += ["* keeper: the pull-downs cut by X or Y falling, as in the gated keeper, so that none fights",
+                  "* the rise of an output; the pull-ups plain, which resolve outputs left both low",
+                  device("L9", "pmos", "DB", "D", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L10", "nmos", "DB", "D", "KNB", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L18", "nmos", "KNB", "Y", "VSS", "VSS", p["en_n"], 0.13),
+                  device("L11", "pmos", "D", "DB", "VDD", "VDD", p["keep_p"], p["keep_l"]),
+                  device("L12", "nmos", "D", "DB", "KN", "VSS", p["keep_n"], p["keep_l"]),
+                  device("L20", "nmos", "KN", "X", "VSS", "VSS", p["en_n"], 0.13)]
+    return lines
 
 
 def buffered_latch(p):
@@ -302,7 +357,35 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool, kick=False):
+def undecided(folder):
+    """The trials of a window run: (input at the dac in mV, decision), each checked to follow a 0."""
+    record = read(folder / "record.txt", ["clk", "vin", "source", "d", "phase", "vdd"])
+    vdd, edges, period, inputs, phase = sweep(record)
+    decided = decisions(record, "d", edges, period, vdd)
+    trial = np.nonzero(phase > 0.5)[0]
+    if not len(trial) or np.any(decided[trial - 1] != 0):
+        raise MeasureError(f"{folder.name}: a trial did not follow a 0")
+    return at(record["time"], record["source"], edges[trial]) * 1e3, decided[trial]
+
+
+def window(folder, corner, settings):
+    """The span of inputs at code 32 that leaves D short of a logic level a period after the edge (in
+    uV, one fine step added; 0 where no trial of the fine sweep was undecided): a sweep of +-4 mV by
+    0.2 mV finds the crossing, a second of +-0.3 mV about it by 0.01 mV reads the span."""
+    inputs, decided = undecided(run(folder / f"window_{corner}_coarse", "benches/map/window.sp", corner, *settings))
+    zeros, ones = inputs[decided == 0], inputs[decided == 1]
+    if not len(zeros) or not len(ones):
+        raise MeasureError(f"{folder.name}: no crossing within +-4 mV at code 32")
+    centre = (zeros[zeros < ones.min()].max(initial=zeros.min()) + ones.min()) / 2
+    inputs, decided = undecided(run(folder / f"window_{corner}", "benches/map/window.sp", corner, *settings,
+                                    f"centre={centre:.4f}m", "span=0.3m", "trials=60"))
+    if np.any(decided[[0, -1]] < 0):
+        raise MeasureError(f"{folder.name}: the undecided span reaches the fine sweep's edge")
+    span = inputs[decided < 0]
+    return (np.ptp(span) + 0.01) * 1e3 if len(span) else 0.0
+
+
+def point(name, overrides, caps, pool, kick=False, windows=False):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
@@ -335,6 +418,9 @@ def point(name, overrides, caps, pool, kick=False):
     }
     if kick:
         jobs["kick_tt"] = pool.submit(lambda: run(folder / "kick_tt", "benches/kick.sp", "tt", *settings))
+    if windows:
+        for corner in ("ss_cold", "ss_hot"):
+            jobs[f"window_{corner}"] = pool.submit(lambda corner=corner: window(folder, corner, settings))
     for seed in seeds if kick != "only" else ():
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
@@ -354,6 +440,9 @@ def gather(p, folder, jobs, keep):
             tcq = results[f"tcq_{corner}"]
             figures[f"tcq_{corner}_ps"] = tcq["delay_ps"]
             figures[f"hysteresis_{corner}_mv"] = tcq["threshold_after0_mv"] - tcq["threshold_after1_mv"]
+    for corner in ("ss_cold", "ss_hot"):
+        if f"window_{corner}" in results:
+            figures[f"undecided_{corner}_uv"] = results[f"window_{corner}"]
     if "trim_ss_cold" in results:
         figures["reach_ss_cold_mv"] = results["trim_ss_cold"]["half_range_mv"]
     if "trim_ff_hot" in results:
@@ -411,6 +500,8 @@ def main():
     parser.add_argument("--kick", action="store_true", help="add the kickback at tt (benches/kick.sp, three slices)")
     parser.add_argument("--kick-only", action="store_true", help="the kickback alone, for points already mapped")
     parser.add_argument("--append", action="store_true", help="keep FILE's blocks and add these points' after them")
+    parser.add_argument("--windows", action="store_true",
+                        help="the input span left undecided at ss_cold and ss_hot (benches/map/window.sp)")
     arguments = parser.parse_args()
     global SEEDS
     SEEDS = range(1, arguments.seeds + 1)
@@ -426,7 +517,8 @@ def main():
             if arguments.only and name not in arguments.only:
                 continue
             try:
-                started.append((name, overrides, point(name, overrides, caps, pool, "only" if arguments.kick_only else arguments.kick), time.time()))
+                started.append((name, overrides, point(name, overrides, caps, pool, "only" if arguments.kick_only else arguments.kick,
+                                                       arguments.windows), time.time()))
             except ValueError as error:
                 started.append((name, overrides, error, time.time()))
         for name, overrides, begun, start in started:
