@@ -50,8 +50,20 @@ BASE = {
     "prepq_w": 6, "prepq_ng": 3,
     "prexy_w": 6, "prexy_ng": 2,
     # trim: unit width and length, device (ngate: nmos, gate on P or Q; nchan: nmos, channel on P or
-    # Q; pgate, pchan: the same with pmos in a well on VDD)
+    # Q; pgate, pchan: the same with pmos in a well on VDD; pacc: pmos, gate on P or Q, its well,
+    # source and drain on the bit's line, in accumulation while the line is low)
     "unit_w": 0.15, "unit_l": 0.16, "trim": "ngate",
+    # diffusion of a unit, um2: as drawn, each unit its own device (0.32 um2 and 3 um of edge,
+    # build/extracted/core.spice); about 0.05 if the units of a bit share their diffusions
+    "unit_diff": 0.32,
+    # a load on P and Q alike that grows at the fast corners: a pmos, gate on P (Q), source, drain and
+    # well on VDD, inverted once P has fallen by the pmos threshold (width 0: none)
+    "load_w": 0.0, "load_l": 0.5,
+    # a resistor in series with each bit, kohm for one unit (0: none)
+    "trim_r": 0.0,
+    # trim drivers: as drawn (build/netlist/trimdrv.spice, TQ from TP) or written (unit): nmos and pmos
+    # widths a unit of the output stages and their nmos's length, the series element of each bit
+    "drv": "drawn", "drv_n": 0.15, "drv_p": 0.3, "drv_l": 0.13,
     # gate capacitors
     "gate_w": 3, "gate_l": 2,
     # set-reset latch: inverters of X and Y, output drivers, compensation capacitors, keeper
@@ -121,15 +133,23 @@ def device(name, kind, d, g, s, b, w, l, ng=1, drawn=True):
 
 def trim_array(side, node, bits, half, p):
     """The binary capacitors on one node: bit k is 2^k units, one device of 2^k fingers."""
-    kind, on_gate = {"ngate": ("nmos", True), "nchan": ("nmos", False),
-                     "pgate": ("pmos", True), "pchan": ("pmos", False)}[p["trim"]]
-    well = "VSS" if kind == "nmos" else "VDD"
+    kind, on_gate = {"ngate": ("nmos", True), "nchan": ("nmos", False), "pgate": ("pmos", True),
+                     "pchan": ("pmos", False), "pacc": ("pmos", True)}[p["trim"]]
     lines = []
     for k, bit in enumerate([*bits, half]):
         units = 1 if k == len(bits) else 2 ** (len(bits) - 1 - k)
-        gate, diffusion = (node, bit) if on_gate else (bit, node)
+        line = bit
+        if p["trim_r"] and bit not in ("VDD", "VSS"):
+            # a series resistor from the bit's line, the unit's value over the bit's units (ideal here)
+            line = f"R{side}{k}"
+            lines.append(f"Rs{side}{k} {bit} {line} {p['trim_r'] * 1e3 / units:.4g}")
+        gate, diffusion = (node, line) if on_gate else (line, node)
+        # pacc: each bit a pmos in its own well, tied with source and drain to the bit's line
+        well = line if p["trim"] == "pacc" else "VSS" if kind == "nmos" else "VDD"
+        # the units' diffusion, which a series element sees on its line (its edge in proportion)
+        a, e = p["unit_diff"] / 2 * units, p["unit_diff"] / 0.32 * 1.5 * units
         lines.append(device(f"C{side}{k}", kind, diffusion, gate, diffusion, well, units * p["unit_w"], p["unit_l"],
-                            units if p["trim_fingers"] else 1))
+                            units if p["trim_fingers"] else 1) + f" as={a:.4g}p ad={a:.4g}p ps={e:.4g}u pd={e:.4g}u")
     return lines
 
 
@@ -181,6 +201,9 @@ def core_netlist(p, caps):
     lines.append("* trim arrays; the half-step unit on Q stays on VDD")
     lines += trim_array("P", "P", tp, "TPH" if not reversed_sense else "VDD", p)
     lines += trim_array("Q", "Q", tq, "VDD" if not reversed_sense else "TPH", p)
+    if p["load_w"]:
+        lines.append("* loads of P and Q, inverted earlier at the fast corners")
+        lines += [device(f"CL{node}", "pmos", "VDD", node, "VDD", "VDD", p["load_w"], p["load_l"]) for node in ("P", "Q")]
     lines.append("* gate capacitors")
     for k, node in enumerate(("INP", "INN", "RFP", "RFN"), 1):
         lines.append(device(f"G{k}", "nmos", "VSS", node, "VSS", "VSS", p["gate_w"], p["gate_l"]))
@@ -217,6 +240,26 @@ def clkbuf_netlist(p):
     return "\n".join(lines) + "\n"
 
 
+def trimdrv_netlist(p):
+    """The bits' drivers: TP = not C, TQ = not (not C). Every bit's weight is set with its line low,
+    so the output stages' nmos (a unit's width times the bit's units, length drv_l) is the series
+    element of the trim; their pmos stay short. TQ's first inverter is an eighth of the output stage
+    (at least minimum size), so that the code settles within a cycle."""
+    lines = ["* trim drivers of a core map point, written by benches/map/core_map.py",
+             ".subckt trimdrv VDD VSS C5 C4 C3 C2 C1 C0 H TP5 TP4 TP3 TP2 TP1 TP0 TPH TQ5 TQ4 TQ3 TQ2 TQ1 TQ0"]
+    for bit, units in (("5", 32), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("H", 1)):
+        wn, wp, pre = units * p["drv_n"], max(0.15, units * p["drv_p"]), max(1, units // 8)
+        a = "H" if bit == "H" else f"C{bit}"
+        if bit != "H":
+            lines += [device(f"P{a}B", "pmos", f"{a}B", a, "VDD", "VDD", 0.3 * pre, 0.13, 1, False),
+                      device(f"N{a}B", "nmos", f"{a}B", a, "VSS", "VSS", 0.15 * pre, 0.13, 1, False)]
+        for y, x in ((f"TP{bit}", a),) + ((f"TQ{bit}", f"{a}B"),) * (bit != "H"):
+            lines += [device(f"P{y}", "pmos", y, x, "VDD", "VDD", wp, 0.13, max(1, round(wp / 2.4)), False),
+                      device(f"N{y}", "nmos", y, x, "VSS", "VSS", wn, p["drv_l"], max(1, round(wn / 2.4)), False)]
+    lines.append(".ends trimdrv")
+    return "\n".join(lines) + "\n"
+
+
 def run(folder, deck, corner, *settings):
     """One deck through benches/run_deck.sh; the run's log on failure."""
     command = ["benches/run_deck.sh", deck, str(folder), *CORNERS[corner].split(), *settings]
@@ -245,7 +288,8 @@ def untrimmed(folder):
     return value * 1e3
 
 
-def point(name, overrides, caps, pool):
+def prepare(name, overrides, caps):
+    """The point's sizes, its folder with the core and its own leaf netlists, and the runs' settings."""
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
@@ -260,13 +304,20 @@ def point(name, overrides, caps, pool):
     for leaf in (ROOT / "build" / "netlist").glob("*.spice"):
         shutil.copy(leaf, netlists / leaf.name)
     (netlists / "clkbuf.spice").write_text(clkbuf_netlist(p))
+    if p["drv"] == "unit":
+        (netlists / "trimdrv.spice").write_text(trimdrv_netlist(p))
+    elif p["drv"] != "drawn":
+        raise ValueError(f"no trim driver {p['drv']}")
     core = folder / "core.spice"
     if drawn:
         shutil.copy(ROOT / drawn, core)
     else:
         core.write_text(core_netlist(p, caps))
-    settings = [f"core={core}", f"netlists={netlists}"]
+    return p, folder, [f"core={core}", f"netlists={netlists}"]
 
+
+def point(name, overrides, caps, pool):
+    p, folder, settings = prepare(name, overrides, caps)
     jobs = {
         "tcq_ss_cold": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_cold", "benches/tcq.sp", "ss_cold", *settings))),
         "tcq_ss_hot": pool.submit(lambda: measured("tcq.py", run(folder / "tcq_ss_hot", "benches/tcq.sp", "ss_hot", *settings))),
