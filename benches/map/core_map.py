@@ -8,13 +8,14 @@ core's wiring added net by net: every capacitor of the extracted core (build/ext
 `signoff extract`) between two nets that the point has, scaled by the point's wiring factors. The
 devices whose mismatch matters (both pairs, the latch pairs) are written one instance a finger, as the
 extraction gives them, since the kit draws a length error for every instance. The clock buffer of a
-point replaces build/netlist/clkbuf.spice in the point's own copy of the leaf netlists.
+point replaces build/netlist/clkbuf.spice in the point's own copy of the leaf netlists, and so do
+its trim drivers when written (drv=unit).
 
 Usage: python3 benches/map/core_map.py [--jobs N] [--out FILE] POINTS_FILE... (from the repository root,
 after make netlists rtl build/extracted/core.spice). A points file holds one point a line, a name then
 NAME=VALUE overrides of BASE, or netlist=FILE, a core netlist to run as it is (the extracted core, to
-compare the map with); lines starting with # are comments. Every point's figures, or its
-failure, go to FILE (default doc/runs/core_map.txt), one block a point."""
+compare the map with), or seeds=N, the point's own count of seeds; lines starting with # are comments.
+Every point's figures, or its failure, go to FILE (default doc/runs/core_map.txt), one block a point."""
 
 import argparse
 import re
@@ -241,10 +242,12 @@ def clkbuf_netlist(p):
 
 
 def trimdrv_netlist(p):
-    """The bits' drivers: TP = not C, TQ = not (not C). Every bit's weight is set with its line low,
-    so the output stages' nmos (a unit's width times the bit's units, length drv_l) is the series
-    element of the trim; their pmos stay short. TQ's first inverter is an eighth of the output stage
-    (at least minimum size), so that the code settles within a cycle."""
+    """The bits' drivers: TP = not C, TQ = not (not C). Every bit's weight is set with its line low, so
+    the output stages' nmos (a unit's width times the bit's units, length drv_l) is the bit's series
+    element; their pmos stay short. TQ's first inverter (an eighth of the output stage, at least
+    minimum size) keeps the output stage's gates off TP, whose low line they would load, and lets
+    the code settle within a cycle. Its twelve devices more than the drawn driver shift every mismatch
+    seed's draws for the core, so these points' sigma is another sample (compare at 30 seeds)."""
     lines = ["* trim drivers of a core map point, written by benches/map/core_map.py",
              ".subckt trimdrv VDD VSS C5 C4 C3 C2 C1 C0 H TP5 TP4 TP3 TP2 TP1 TP0 TPH TQ5 TQ4 TQ3 TQ2 TQ1 TQ0"]
     for bit, units in (("5", 32), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("H", 1)):
@@ -293,6 +296,7 @@ def prepare(name, overrides, caps):
     p = dict(BASE)
     overrides = dict(overrides)
     drawn = overrides.pop("netlist", None)
+    overrides.pop("seeds", None)
     for key, value in overrides.items():
         if key not in BASE:
             raise ValueError(f"{name}: no size {key}")
@@ -325,7 +329,7 @@ def point(name, overrides, caps, pool):
         "trim_ff_hot": pool.submit(lambda: measured("trim.py", run(folder / "trim_ff_hot", "benches/trim.sp", "ff_hot", *settings))),
         "power_tt": pool.submit(lambda: run(folder / "power_tt", "benches/map/power.sp", "tt", *settings)),
     }
-    for seed in SEEDS:
+    for seed in range(1, int(overrides.get("seeds", len(SEEDS))) + 1):
         jobs[f"seed{seed}"] = pool.submit(lambda seed=seed: untrimmed(
             run(folder / f"offset_{seed}", "benches/trim.sp", "ss_cold", *settings, f"seed={seed}", "blocks=1")))
     return p, folder, jobs
@@ -349,8 +353,9 @@ def gather(p, folder, jobs, keep):
     if "trim_ff_hot" in results:
         figures["reach_ff_hot_mv"] = results["trim_ff_hot"]["half_range_mv"]
         figures["step_ff_hot_mv"] = results["trim_ff_hot"]["step_mv"]
-    offsets = [results[f"seed{seed}"] for seed in SEEDS if f"seed{seed}" in results]
-    if len(offsets) == len(SEEDS):
+    seeds = [key for key in jobs if key.startswith("seed")]
+    offsets = [results[key] for key in seeds if key in results]
+    if len(offsets) == len(seeds):
         figures["sigma_ss_cold_mv"] = float(np.std(offsets, ddof=1))
         figures["mean_ss_cold_mv"] = float(np.mean(offsets))
         if "reach_ss_cold_mv" in figures:
