@@ -241,6 +241,42 @@ ff_hot, whose half step and the 1.0 mV mode shift seen there already reach the 2
 seventh trim bit, or input pairs large enough for a sigma near 3.5 mV with the kickback held down
 otherwise, would be needed; the goal stays on the pending list.
 
+## Trim: its weight at ff_hot stays about twice that at ss_cold
+
+A reach near 23 mV at ss_cold with a step of at most 1.4 mV at ff_hot needs the trim's weight at
+ff_hot at most 1.9 times that at ss_cold; the drawn trim gives 2.40. Core map runs of 2026-12-26
+(benches/map/trim.points, doc/runs/core_map_trim.txt: the schematic core with the drawn core's
+wiring; the drawn core was not redrawn), ratio of the reaches at ff_hot and ss_cold:
+- Unit length: the weight follows L less 0.08 um (2.3 mV of reach at ss_cold per 10 nm); the
+  ratio falls slowly (2.48 at 0.13 um, 2.40 at 0.16, 2.35 at 0.19, 2.21 at 0.24), since the
+  longer unit's lower threshold keeps its on state inverted later in P's fall at ss_cold and lets
+  its off state invert near the top at ff_hot. At 23 mV (0.19 um) the step at ff_hot is 1.72 mV.
+  Width: none (2.37 at 0.2 um).
+- Device and terminal: pgate 2.75, nchan 2.84, pchan 2.79 (the last two with the units'
+  diffusion on P also leave 1.4 mV of hysteresis at ss_hot and add 48 to 58 uW); pacc, a pmos
+  whose well, source and drain ride on the bit's line, 0.79, but its accumulation and inversion
+  nearly cancel (1.7 mV of reach; 2.97 at 0.32 um, and of the other sign at 0.13 um).
+- A fixed load on P and Q that inverts earlier at the fast corners (pmos 6 x 0.5 um, gate on P):
+  2.29, with 80 uW more, 14 ps more at ss_cold and 1.3 mV of hysteresis at ss_hot.
+- A resistor in series with each bit, its value over the bit's units: ideal, 45 kohm a unit gives
+  1.93 (1.73 where the units share their diffusions), but no drawn element of that value is small
+  enough: rhigh (about 33 squares) carries some 1.6 fF to the substrate against the unit's 0.4 fF
+  of gate, and its temperature coefficient nearly doubles it at ss_cold; a MOS channel (0.15 x 2 um)
+  about 4 fF.
+- The bits' drivers as the series element (their nmos 1 to 2 um long, a unit's width per unit,
+  short and narrow pmos, TQ from its own first inverter so that the long gates stay off TP):
+  2.00 to 2.13, 1.95 to 2.02 where the units share their diffusions. The lines dip as P falls,
+  which keeps the on units inverted at ss_cold (reach up) and takes weight off at ff_hot. With the
+  drivers' pmos at 0.0375 um a unit (floored at 0.15 um) the step from code 31 to 32 at ss_cold is
+  1.8 steps wide; with 0.075 to 0.15 um a unit, 1.2 to 1.5 (0.64 to 0.92 at ff_hot; the drawn trim
+  0.93 and 1.10; by hand, the trim bench at codes 32, 31 and 63). The long gates load the code
+  lines (about 100 fF on bit 5 at 1.5 um); drivers written with TQ from TP and long pmos left the
+  first trial of a search before the code settled.
+Best found (map): units 0.15 x 0.19 um sharing diffusions, driver nmos 1.5 um, pmos 0.075 um a unit:
+22.2 mV at ss_cold, step 1.38 mV at ff_hot (ratio 1.95), 26.7 and 33.5 mV at ss_hot and tt, clock to
+D +0.3 ps, slice power +5 uW. Open: the ratio of 1.9 at 23 mV needs about 0.05 more than the trim
+alone gave, or a lower sigma.
+
 ## One seed at ff_hot ends at 2.04 mV
 
 On the final circuit 39 of 40 seeds calibrate within 2 mV; ff_hot seed 7 ends at 2.04 mV after a 0
