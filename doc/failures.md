@@ -382,3 +382,26 @@ power_mw is the worse pattern's: 1.929 mW over PRBS, 2.030 mW over the stretch's
 (its first, which follows a PRBS symbol, draws 1.867 mW), with 0 errors over all 80 symbols
 (benches/run_tt.sh benches/pam4.sp, tt, extracted core, 2026-12-26 14:19 UTC). The row misses its
 2 mW limit by 0.03 mW. Fix: none yet, the circuits are unchanged. Open.
+
+## Latch map: faster latch stages left D undecided near the threshold
+
+In the core map of the SR latch (doc/runs/core_map_latch.txt, runs of 2026-12-26; schematic core
+with the drawn core's wiring), several faster points failed trim or offset searches on undecided
+trials. These were: the keeper removed (4 of 10 offset seeds); a keeper gated through 0.3 um enables
+on SI and RI (trim at ss_cold and one seed); pull-ups stacked with enables on SI and RI (every run);
+and 4 um pull-ups with inverter pmos of 2.5 or 3.5 um (trim at ss_cold). Near the threshold, X and Y
+stay near mid-supply to the end of the evaluation half at ss_cold and ss_hot. Inverters skewed
+harder then raise SI and RI together, and both outputs fall. At precharge the keeper must then
+resolve D and DB from both low. A weak keeper, or one whose pull-ups are off during evaluation
+(enabled by SI and RI, or by CK), leaves them short of a logic level at the next edge. The decision
+it reaches then need not follow the input: one point at ss_hot showed two undecided zones 0.2 mV
+apart. Some refusals also come from the search's rule for undecided trials outside its bracket
+(the open item of "thr-seeds" above). In one trim run at ss_cold, two undecided trials 0.16 mV
+apart were refused.
+
+A sweep at code 32 in 0.01 mV steps (benches/map/window.sp, core_map.py --windows) now measures the
+span left undecided. The drawn sizes give 140 uV at ss_cold and 10 uV at ss_hot. The half-size,
+gated and clocked keepers give 190 to 430 uV at one corner or both, and inverter pmos of 3.5 um
+give 220 to 380 uV at ss_hot. Fix, in the map only: the ncut keeper (pull-downs cut by X or Y
+falling, pull-ups plain, 1 um or more), with inverter pmos of 2 um (or 2.5 um with 2 um keeper
+pull-ups). These give 30 to 110 uV. The drawn core is unchanged.
