@@ -1,7 +1,9 @@
 """Map of the comparator core's sizing against the figures that bind together: clock to D at ss_cold and
 ss_hot (benches/tcq.sp), the trim's reach at ss_cold and step at ff_hot (benches/trim.sp), the
 untrimmed offset's sigma and mean over ten seeds at ss_cold (the trim bench's search at code 32 alone)
-and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp).
+and one slice's power at tt with every decision opposite to the one before (benches/map/power.sp);
+with --windows also the input span that leaves D undecided a period after the edge at ss_cold and
+ss_hot (benches/map/window.sp), which a weak or gated keeper widens.
 
 Each point is the schematic core written out flat by this script from the sizes below, with the drawn
 core's wiring added net by net: every capacitor of the extracted core (build/extracted/core.spice, from
