@@ -6,24 +6,24 @@ S {}
 E {}
 T {input pair} -40 -210 0 0 0.3 0.3 {}
 T {reference pair} 280 -210 0 0 0.3 0.3 {}
-T {W*L 4.5 um2: half the first cut's width, so half its kickback and drain load; L 0.3 um halves the length mismatch} -40 -180 0 0 0.2 0.2 {}
+T {W*L 3 um2: half the first cut's width, so half its kickback and drain load; L 0.2 um, from the core map, for power and kickback at 0.4 mV more sigma} -40 -180 0 0 0.2 0.2 {}
 T {same as the input pair, so g = 1} 280 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.2u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=P}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M2 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M2 l=0.2u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -130 0 0 {name=l5 lab=Q}
 C {lab_pin.sym} 140 -100 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 180 -70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 180 -100 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 0 {name=M8 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 0 {name=M8 l=0.2u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -130 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 300 -100 0 0 {name=l10 lab=RFN}
 C {lab_pin.sym} 340 -70 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 340 -100 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M9 l=0.3u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M9 l=0.2u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l13 lab=Q}
 C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=RFP}
 C {lab_pin.sym} 500 -70 0 0 {name=l15 lab=TAIL}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 180 -330 0 0 {name=l25 lab=Y}
 C {lab_pin.sym} 140 -300 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 180 -270 0 0 {name=l27 lab=Q}
 C {lab_pin.sym} 180 -300 0 0 {name=l28 lab=VSS}
-T {min L; W for the regeneration at ss_hot, where X and Y meet near 0.45 V} 240 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=M5 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min L; 6 um for the regeneration at ss_cold and ss_hot, where X and Y meet near 0.5 V (core map: 15 ps)} 240 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -420 0 0 {name=M5 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 -420 0 0 {name=l30 lab=Y}
 C {lab_pin.sym} 20 -390 0 0 {name=l31 lab=X}
 C {lab_pin.sym} 20 -420 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -420 0 0 {name=M6 l=0.13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -420 0 0 {name=M6 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -450 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 140 -420 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 180 -390 0 0 {name=l35 lab=Y}
