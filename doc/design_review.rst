@@ -7,7 +7,8 @@ case, its severity, the fix (or the reason for none) and the test or run that sh
 *high* where a binding row would be missed, *medium* where a margin or a claim would be lost, and
 *low* where only a stretch row or the project's time is at stake. A figure from a run names it; the
 others are hand estimates made while reading the plan. R1 to R18 come from runs of 2026-12-25 on the
-schematic; R19 onward answer the review of the first landing, with runs on the drawn core.
+schematic; R19 onward answer the review of the first landing, with runs on the drawn core, and R32
+onward the review of the third landing.
 
 Findings
 --------
@@ -294,6 +295,63 @@ Findings
      - rtl: the request cases (during the search, around the last update, during decoding, held
        and short) with the bench's synchroniser depth at three edges; metastability itself is not
        simulated
+   * - R32
+     - At ss_cold on the drawn core X and Y both fell to about 0.55 V and split only at 300 ps; the
+       winner then climbed back slowly, the SR latch's drivers fought, and D crossed at 478 ps,
+       some 190 ps after X and Y split.
+     - high
+     - Mapped with the rest of the core: drivers of 3 um, inverters of 2 um, and a keeper whose
+       pull-downs are cut by X and Y falling (its pull-ups plain); latch pmos 6 um and pairs 0.2 um
+       long. The drawn wiring of X and Y stays as large a term as any size (design failures, "Core
+       map: one sizing for clock to D, power and the trim's reach").
+     - clk_to_q at every corner (437.5 ps at ss_cold, 409 ps at ss_hot on the redrawn core in the
+       signoff run of 2026-12-26, 17:40 UTC); make core-map (doc/runs/core_map_latch.txt)
+   * - R33
+     - tcq applied +-5 mV about 0 V, so with the drawn core's offset one edge saw about 4 mV past
+       the threshold at ss_cold.
+     - medium
+     - tcq finds the slice's threshold after a 0 and after a 1 by two bench searches, then applies 5
+       mV past each, both edges after an opposite decision; an overdrive off by more than 0.25 mV
+       is refused. The previous core read 492 ps with the old bench and 509 ps with the new one.
+     - tcq; tests/test_meas.py (thresholds of both signs in either order, a refused 6 mV overdrive)
+   * - R34
+     - Untrimmed sigma, the trim's reach at ss_cold, the offset shift between calibration and use and
+       power were all over their budgets together, each earlier fix trading one for another.
+     - high
+     - One sizing chosen from a map of the core over the pairs, tail, latch, precharge, SR latch,
+       clock buffer and trim, with the drawn wiring net by net; limits first where an aim was out
+       of reach. Reached: clock to D, power and the residual within their limits, and the offset
+       shift between calibration and use within -0.56 to +0.64 mV at ff_hot (checked beforehand in
+       the map with the gated keeper, within +-0.65 mV). Not reached: 405 ps and 1.8 mW (behind
+       a tighter drawing of X, Y, P and Q) and the goal (behind the trim's spread over corners).
+     - make core-map (doc/runs/core_map_*.txt); every row in CI
+   * - R35
+     - PRBS7 toggles about 1.45 of the three comparators a cycle; levels 0 and 3 alternating cost
+       about 0.09 mW more and went unmeasured.
+     - medium
+     - pam4 adds 16 symbols of levels 0 and 3 alternating after the 64 checked ones; power_mw is the
+       worse of the two patterns, and errors count over both.
+     - pam4 (1.952 mW at the alternating pattern, tt, signoff run of 2026-12-26, 17:40 UTC);
+       tests/test_meas.py (either pattern the worse, a missing or short stretch refused)
+   * - R36
+     - The trim's cover left out the untrimmed offset's mean, the drawn core's own offset.
+     - medium
+     - The goal takes the reach less four sigma less the mean's distance from mid-code, with the
+       mean printed at every corner.
+     - goal trim_cover_margin_mv (-1.12 mV, pending), rows untrimmed_mean_*
+   * - R37
+     - The model takes offset and gain from the very thresholds it is compared with, on a deck that
+       gives every slice its own 50-ohm line.
+     - high
+     - Not fixed yet: the model's parameters are to come from block decks that are not the compared
+       configuration, and the comparison from the slicer as built (one line, three slices).
+     - model_threshold (0.33 mV, still the model's own configuration)
+   * - R38
+     - The outer-threshold rows run no mismatch, so calibration has almost nothing to null there.
+     - medium
+     - Not fixed yet: the model's threshold statistics with per-comparator mismatch, and thr-seeds
+       at 50 and 100 mV as well as 200 mV.
+     - recorded run make thr-seeds (200 mV only)
 
 Run times
 ---------

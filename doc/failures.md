@@ -240,6 +240,15 @@ of a 10-seed sigma (about a fifth) needs some 21 mV at ss_cold, so 49 mV and a s
 ff_hot, whose half step and the 1.0 mV mode shift seen there already reach the 2 mV residual. A
 seventh trim bit, or input pairs large enough for a sigma near 3.5 mV with the kickback held down
 otherwise, would be needed; the goal stays on the pending list.
+4. The core map (below): the resized core reaches 15.4 mV at ss_cold with a step of 1.12 mV at
+   ff_hot (ratio 2.30), and its untrimmed sigma reads 3.38 mV at ss_cold over cal's ten seeds, but
+   the goal now also takes the untrimmed mean, which cal reads at 3.0 to 4.2 mV over the corners
+   (the trim bench's offset search read 0.4 mV at ss_cold over twenty seeds on the same core, so
+   the mean belongs to the slice in its place on the ladder): -1.12 mV (signoff run of 2026-12-26,
+   17:40 UTC). The map holds no point with a ratio below 2.2 and the trim drivers as they are, so a
+   reach of 4.8 sigma plus the mean at ss_cold costs a step above the residual's 1.4 mV budget at
+   ff_hot; with long-nmos trim drivers (ratio 1.95) the drivers' own mismatch added about 0.5 mV of
+   sigma and 2 mV of mean in the map. Open.
 
 ## Trim: its weight at ff_hot stays about twice that at ss_cold
 
@@ -300,6 +309,11 @@ xtrtol and at 5. Under xtrtol 5 three of the forty cal runs of make drift then s
 a hair apart; ngspice's minbreak of 0.1 ps merges them. With xtrtol 5 and minbreak the thr run and
 the three drift runs ran through, as did all forty runs of make drift again; the cal run was tried
 at xtrtol 5 alone and at 7 with minbreak, and ran through each time. The configurations use xtrtol 5 and minbreak 0.1 ps.
+On the resized core (below) pam4 at ff_hot stopped the same way at 47.7 ns in a signoff run of
+2026-12-26 (17:40 UTC), and again alone. Run alone with one setting changed at a time, minbreak 1
+ps, xtrtol 3 or 7, abstol 1e-11 and rshunt 1e12 each ran it through with 0 errors and the same power
+to 0.001 mW; gmin 1e-11 and maxord 2 did not. The configurations now use minbreak 1 ps, which merges
+breakpoints closer than a fiftieth of the benches' 50 ps edges.
 
 ## flow: setup missed by 0.056 ns at the slow Liberty corner
 
@@ -417,7 +431,9 @@ alternating, toggles all three every cycle. pam4 now sends 16 such symbols after
 power_mw is the worse pattern's: 1.929 mW over PRBS, 2.030 mW over the stretch's last 15 cycles
 (its first, which follows a PRBS symbol, draws 1.867 mW), with 0 errors over all 80 symbols
 (benches/run_tt.sh benches/pam4.sp, tt, extracted core, 2026-12-26 14:19 UTC). The row misses its
-2 mW limit by 0.03 mW. Fix: none yet, the circuits are unchanged. Open.
+2 mW limit by 0.03 mW. Fix: the resized core (below, "Core map: one sizing for clock to D, power
+and the trim's reach"), whose 0.2 um pairs and lighter latch bring the slice down by about 30 uW:
+1.952 mW at the alternating pattern in the signoff run of 2026-12-26, 17:40 UTC.
 
 ## Core map, comparator group: sizings that failed or came out badly
 
@@ -474,3 +490,72 @@ gated and clocked keepers give 190 to 430 uV at one corner or both, and inverter
 give 220 to 380 uV at ss_hot. Fix, in the map only: the ncut keeper (pull-downs cut by X or Y
 falling, pull-ups plain, 1 um or more), with inverter pmos of 2 um (or 2.5 um with 2 um keeper
 pull-ups). These give 30 to 110 uV. The drawn core is unchanged.
+
+## tcq: the overdrive was applied about 0 V
+
+tcq applied +-5 mV about 0 V at code 31 with H = 1, so with the drawn core's own offset of about 1
+mV one edge saw some 4 mV past the threshold and the other 6 mV, and the slower one came out
+optimistic. tcq now finds the slice's threshold after a 0 and after a 1 first, by two bench searches
+at 1 GHz (benches/tcq_harness.sv), and then alternates 5 mV above the first and 5 mV below the
+second, each decision after an opposite one; the measurement refuses an overdrive off 5 mV by more
+than 0.25 mV. On the same drawn core at ss_cold the old bench read 492 ps and the new one 509 ps
+(benches/recorded.sh runs of 2026-12-26, 14:20 UTC, extracted core). At 2 GHz the searches still run at 1
+GHz, since at ss_cold no decision ends within the half period, and the overdrive is read at the
+bench's source, since the pins still carry part of the last kick at the edge (4.6 mV past the
+threshold at ss_cold, 5.4 mV at tt).
+
+## Core map: one sizing for clock to D, power and the trim's reach
+
+Each earlier fix had moved one figure at the expense of another, so the core's sizing was mapped
+against all of them together (make core-map, benches/map/*.points, results in doc/runs/core_map_*.txt;
+runs of 2026-12-26). A map point is the schematic core written out flat with the drawn core's
+extracted wiring added net by net; at each point it runs tcq at ss_cold and ss_hot, trim at ss_cold
+and ff_hot, the untrimmed offset at code 32 over mismatch seeds at ss_cold and one slice's power at
+tt with every decision opposite to the last. On the core as it stood the map read 493 ps at ss_cold
+against the drawn core's 509 ps, 7% less power and 5% more reach (core_map_reference). Findings:
+1. Clock to D at ss_cold was mostly X and Y regenerating from about 0.55 V, where both latch pairs
+   are barely on at 1.08 V, and then the SR latch's drivers fighting while the winning node climbed
+   back. Drivers of 3 um with inverters of 2 um and a keeper whose pull-downs X and Y cut (ncut)
+   gave 52 ps at both slow corners with the undecided span at code 32 within 0.1 mV (core_map_latch).
+   A gated keeper and wider inverters were faster still (433 ps) but left up to 0.38 mV of input
+   undecided at ss_hot; drivers behind inverters that trip below the winner's dip (buffered) were
+   117 ps slower, 610 ps (core_map_main).
+2. Latch pmos of 6 um (15 ps) and pairs at 0.2 um long (14 ps, 40 uW less, 1.7 mV less kickback, but
+   about 7% more sigma in the map) (core_map_comparator). A smaller clock buffer saves power only at
+   the cost of clock to D and of hysteresis at ss_hot.
+3. The trim's reach at ff_hot over ss_cold stays 2.2 to 2.5 over every size and device type
+   mapped; only long-nmos trim drivers brought it to 1.95, at more mismatch (core_map_trim, and the
+   note above).
+4. The drawn wiring is as large a term as any size: with the wiring of X and Y cut to 30% the chosen
+   sizes gain 27 ps at ss_cold, with that of P and Q halved 18 ps, 36 uW and 3.3 mV of reach, with
+   the latch's inner nets halved and X and Y at 70% 31 ps (core_map_redrawn, on the redrawn core's
+   own wiring).
+Chosen and drawn (same floorplan, layout/core.py): pairs 15 um x 0.2 um, latch pmos 6 um, trim unit
+0.15 x 0.17 um, SR latch as in 1 with compensation capacitors of 0.75 um. On the extracted core tcq
+reads 437.5 ps at ss_cold and 409 ps at ss_hot, slice power 633 uW, reach 15.4 mV at ss_cold and step
+1.12 mV at ff_hot (map run r_drawn). In the signoff run of 2026-12-26, 17:40 UTC: clk_to_q 437.5
+ps (limit 450, met), power 1.952 mW (limit 2 mW), residual_offset 1.48 mV. Not reached: the aims of
+405 ps and 1.8 mW, which the map puts behind a tighter drawing of X and Y and of P and Q (item 4),
+and the goal (the trim note above). The threshold after a 0 sits 1.0 mV above that after a 1 at
+ss_hot on the drawn core (0.46 mV in the map): narrower compensation capacitors took it only to 0.84
+mV (0.5 um) and 0.76 mV (0.35 um) in copies of the extracted netlist, so they stay 0.75 um. The
+offset shift between calibration and use at ff_hot was checked in the map before drawing, on the
+point with the gated keeper: -0.64 to +0.48 mV over ten seeds, residual at most 1.40 mV
+(doc/runs/core_map_cal_ff_hot.txt); on the drawn core it reads -0.56 to +0.64 mV (signoff run of
+2026-12-26, 17:40 UTC).
+
+## The planted clock-to-D fault went unseen once the core was drawn
+
+The fault for clk_to_q drew the tail ten times too long in the strongarm schematic. Every slicer
+bench simulates the drawn core extracted, so the patch never reached tcq: with clk_to_q met, the
+signoff run of 2026-12-26 (17:40 UTC) read 437.5 ps under the fault as without it. The fault now
+sits in a block that stays a schematic, the clock buffer (its first-stage nmos ten times too
+narrow): 557 ps at ss_cold and 527 ps at ss_hot in bench runs of 2026-12-26.
+
+## 2 GHz: no decision within the half period below ff_hot
+
+At 2 GHz precharge begins 250 ps after the edge. The resized core decides in 255 ps at tt, 437.5 ps at
+ss_cold and 409 ps at ss_hot at 1 GHz, so at 2 GHz D does not follow the input at those corners and
+the stretch row clk_to_q_2ghz reads the half period; ff_hot gives 186 ps (signoff run of 2026-12-26,
+17:40 UTC). Not fixed: the stretch row stays on the pending list.
+
