@@ -200,6 +200,18 @@ core-map: $(VENV_READY) netlists rtl build/extracted/core.spice
 	    benches/map/$$name.points || exit 1; \
 	done
 
+# tcq at overdrives of 1 to 50 mV past the slice's own thresholds, at tt and ss_cold, for the
+# datasheet's curve
+.PHONY: tcq-overdrive
+tcq-overdrive: netlists rtl build/extracted/core.spice
+	@mkdir -p doc/runs
+	for corner in "tt process=tt" "ss_cold $(SLOW_COLD)"; do \
+	  set -- $$corner; name=$$1; shift; \
+	  for od in 1 2 5 10 20 50; do echo "tcq_overdrive_$${name}_$${od}mv tcq overdrive=$${od}m $$* $(SETTINGS)"; done; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make tcq-overdrive, $$(date -u '+%F %H:%M') UTC"; cat build/runs/tcq_overdrive_*/result.txt; } >doc/runs/tcq_overdrive.txt
+	cat doc/runs/tcq_overdrive.txt
+
 # the datasheet's curves, from the recorded runs in doc/runs/, and its area estimate, which KLayout
 # prints from the kit's PCells of every device and Yosys's mapping of the logic
 .PHONY: datasheet-plots

@@ -26,6 +26,8 @@ bsearch searched 0 v=v(far)/{vdd}*(2*v(high)/{vdd}-1)*{far} + (1-v(far)/{vdd})*{
 + + v(p1)/{vdd}*v(codeb) - 512)
 brise rise 0 v={lsb}*(v(codea)-511.5) + {overdrive}
 bfall fall 0 v={lsb}*(v(codeb)-511.5) - {overdrive}
+* the overdrive asked for, for the measurement to check against
+btarget target 0 v={overdrive}
 bdac vd 0 v=(1-v(timing))*v(searched) + v(timing)*(v(alt)*v(rise) + (1-v(alt))*v(fall))
 bcodea codea 0 v=(512*v(a9)+256*v(a8)+128*v(a7)+64*v(a6)+32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/{vdd}
 bcodeb codeb 0 v=(512*v(b9)+256*v(b8)+128*v(b7)+64*v(b6)+32*v(b5)+16*v(b4)+8*v(b3)+4*v(b2)+2*v(b1)+v(b0))/{vdd}
@@ -85,6 +87,7 @@ let vin = v(inp)-v(inn)
 let source = v(vd)
 let d = v(d)
 let phase = v(phase)
-wrdata record.txt clk vin source d phase vdd
+let target = v(target)
+wrdata record.txt clk vin source d phase target vdd
 .endc
 .end

@@ -4,9 +4,10 @@ a rising D after a 0) and 5 mV below the second (phase 4, a falling D after a 1)
 from the rising clock edge to D's crossing within that cycle, both at half the supply. The figure is
 the worse edge; a timed cycle in which D does not cross, or whose decision before was not the opposite
 one, makes the figure a whole period, a lower bound that fails any limit below it. The thresholds are
-read at the pins; the overdrive is the bench source's level against them, and one that is not 5 mV
-within 0.25 mV is an error. At 2 GHz the pins still carry part of the last kick at the edge, so the
-overdrive that they see is printed as well."""
+read at the pins; the overdrive is the bench source's level against them, and one that is not the
+deck's own (column target, 5 mV in the specification's rows) within 0.25 mV is an error. At 2 GHz
+the pins still carry part of the last kick at the edge, so the overdrive that they see is printed as
+well."""
 
 import numpy as np
 
@@ -14,12 +15,11 @@ from record import MeasureError, at, crossings, decisions, main, read, search, s
 
 BITS = 10
 SETTLE = 2
-OVERDRIVE_MV = 5.0
 TOLERANCE_MV = 0.25
 
 
 def measure(path):
-    record = read(path, ["clk", "vin", "source", "d", "phase", "vdd"])
+    record = read(path, ["clk", "vin", "source", "d", "phase", "target", "vdd"])
     vdd = supply(record)
     time = record["time"]
     edges = crossings(time, record["clk"], vdd / 2)
@@ -67,10 +67,11 @@ def measure(path):
         delays[kind].append(cross[0] - edge)
     if not overdrives["rise"] or not overdrives["fall"]:
         raise MeasureError("too few timed decisions of each kind")
+    wanted = float(np.median(record["target"])) * 1e3
     worst_overdrive = max((value for values in overdrives.values() for value in values),
-                          key=lambda value: abs(value - OVERDRIVE_MV))
-    if abs(worst_overdrive - OVERDRIVE_MV) > TOLERANCE_MV:
-        raise MeasureError(f"an overdrive of {worst_overdrive:.3g} mV past the threshold, not {OVERDRIVE_MV:g} mV")
+                          key=lambda value: abs(value - wanted))
+    if abs(worst_overdrive - wanted) > TOLERANCE_MV:
+        raise MeasureError(f"an overdrive of {worst_overdrive:.3g} mV past the threshold, not {wanted:.3g} mV")
     rise = max(delays["rise"], default=period) * 1e12
     fall = max(delays["fall"], default=period) * 1e12
     worst = max(rise, fall)

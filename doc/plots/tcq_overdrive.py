@@ -1,5 +1,5 @@
 """Clock to D against input overdrive at tt and ss_cold, for the datasheet, from the recorded run of
-tcq with the drawn core extracted, with the specification's 450 ps at 5 mV. A run in which D never
+tcq with the drawn core extracted (make tcq-overdrive), with the specification's 450 ps at 5 mV. A run in which D never
 crossed gives no point and is named on the plot.
 Usage: tcq_overdrive.py TCQ_OVERDRIVE_RUN OUT.png"""
 
@@ -37,6 +37,9 @@ def read(path):
 
 def main(path, out):
     runs = read(path)
+    made = re.search(r"(\d{4}-\d\d-\d\d \d\d:\d\d UTC)", open(path).readline())
+    if not made:
+        sys.exit(f"{path}: the first line gives no date of the run")
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     missing = []
     for corner, colour in (("tt", "C0"), ("ss_cold", "C3")):
@@ -55,8 +58,8 @@ def main(path, out):
     axes.grid(alpha=0.3)
     axes.set_ylim(150, 700)
     axes.legend(fontsize=7, loc="lower left")
-    axes.set_title("one slice, drawn core extracted, trim at mid-code:\n"
-                   "recorded run, tcq against overdrive, 2026-12-26 01:44 UTC", fontsize=8)
+    axes.set_title("one slice, drawn core extracted, overdrive past the slice's own thresholds:\n"
+                   f"recorded run make tcq-overdrive, {made.group(1)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

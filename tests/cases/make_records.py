@@ -122,7 +122,7 @@ def tcq(name, rise, fall, after0=1.3e-3, after1=-0.4e-3, overdrive=5e-3):
     delays = [250e-12] * searched + [rise if bit else fall for bit in decided["d"][searched:]]
     columns = {"clk": clock(count), "vin": steps(levels, during_precharge), "source": steps(levels, during_precharge),
                "d": output(decided["d"], delays), "phase": steps(phases, during_precharge),
-               "vdd": [(0, VDD), (1, VDD)]}
+               "target": [(0, 5e-3), (1, 5e-3)], "vdd": [(0, VDD), (1, VDD)]}
     write(name, columns, edge(count - 1) + 0.25 * PERIOD,
           f"clock to D: thresholds {after0 * 1e3:g} mV after a 0 and {after1 * 1e3:g} mV after a 1, "
           f"{overdrive * 1e3:g} mV past them, rising D {rise * 1e12:g} ps, falling D {fall * 1e12:g} ps")
