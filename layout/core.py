@@ -32,25 +32,29 @@ DEVICES = {
     "M11": ("pmos", "6u", "0.13u", 3, "CK", "VDD", "Q"),
     "M12": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "X"),
     "M13": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "Y"),
-    # trim capacitors on P and Q, binary weighted, bit 5 in two halves, with grounded dummies at
-    # the row ends; four rows a side keep the arrays no wider than the latch
-    "CP5a": ("nmos", "2.4u", "0.17u", 16, "P", "TP5", "TP5"),
-    "CP5b": ("nmos", "2.4u", "0.17u", 16, "P", "TP5", "TP5"),
-    "CP4": ("nmos", "2.4u", "0.17u", 16, "P", "TP4", "TP4"),
-    "CP3": ("nmos", "1.2u", "0.17u", 8, "P", "TP3", "TP3"),
-    "CP2": ("nmos", "0.6u", "0.17u", 4, "P", "TP2", "TP2"),
+    # trim capacitors on P and Q, binary weighted: bits 2 to 5 of fingers four units wide, bits 0 and 1
+    # and the half step of single units, bit 5 in two halves, with dummy poly at the row ends; four
+    # rows a side keep the arrays no wider than the latch
+    "CP5a": ("nmos", "2.4u", "0.17u", 4, "P", "TP5", "TP5"),
+    "CP5b": ("nmos", "2.4u", "0.17u", 4, "P", "TP5", "TP5"),
+    "CP4": ("nmos", "2.4u", "0.17u", 4, "P", "TP4", "TP4"),
+    "CP3": ("nmos", "1.2u", "0.17u", 2, "P", "TP3", "TP3"),
+    "CP2": ("nmos", "0.6u", "0.17u", 1, "P", "TP2", "TP2"),
     "CP1": ("nmos", "0.3u", "0.17u", 2, "P", "TP1", "TP1"),
     "CP0": ("nmos", "0.15u", "0.17u", 1, "P", "TP0", "TP0"),
     "CPH": ("nmos", "0.15u", "0.17u", 1, "P", "TPH", "TPH"),
-    "CQ5a": ("nmos", "2.4u", "0.17u", 16, "Q", "TQ5", "TQ5"),
-    "CQ5b": ("nmos", "2.4u", "0.17u", 16, "Q", "TQ5", "TQ5"),
-    "CQ4": ("nmos", "2.4u", "0.17u", 16, "Q", "TQ4", "TQ4"),
-    "CQ3": ("nmos", "1.2u", "0.17u", 8, "Q", "TQ3", "TQ3"),
-    "CQ2": ("nmos", "0.6u", "0.17u", 4, "Q", "TQ2", "TQ2"),
+    "CQ5a": ("nmos", "2.4u", "0.17u", 4, "Q", "TQ5", "TQ5"),
+    "CQ5b": ("nmos", "2.4u", "0.17u", 4, "Q", "TQ5", "TQ5"),
+    "CQ4": ("nmos", "2.4u", "0.17u", 4, "Q", "TQ4", "TQ4"),
+    "CQ3": ("nmos", "1.2u", "0.17u", 2, "Q", "TQ3", "TQ3"),
+    "CQ2": ("nmos", "0.6u", "0.17u", 1, "Q", "TQ2", "TQ2"),
     "CQ1": ("nmos", "0.3u", "0.17u", 2, "Q", "TQ1", "TQ1"),
     "CQ0": ("nmos", "0.15u", "0.17u", 1, "Q", "TQ0", "TQ0"),
     "CQH": ("nmos", "0.15u", "0.17u", 1, "Q", "VDD", "VDD"),
-    **{f"D{side}{k}": ("nmos", "0.15u", "0.17u", 1, "VSS", "VSS", "VSS") for side in "PQ" for k in range(8)},
+    # dummies: the poly of a device about as tall as its neighbour (at least 0.3 um, for the least
+    # poly area), drawn without its diffusion
+    **{f"D{side}{k}": ("nmos", "0.3u" if k in (4, 6) else "0.6u", "0.17u", 1, "VSS", "VSS", "VSS")
+       for side in "PQ" for k in range(8)},
     # set-reset latch, set side left and reset side right
     "L1": ("pmos", "2u", "0.13u", 1, "X", "VDD", "SI"),
     "L2": ("nmos", "0.3u", "0.13u", 1, "X", "VSS", "SI"),
@@ -200,10 +204,17 @@ def place(name, x, y, side, mirror, key):
     kind, w, l, ng, gate, a, b = DEVICES[name]
     cell = pcell(name)
     trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     activ = pya.DBox()
     for box in boxes(cell, "activ", trans):
         activ += box
+
+    # a dummy keeps the array's poly pitch at the row's end; without its diffusion it is no device,
+    # which spares the simulation sixteen instances a core
+    if gate == a == b == "VSS":
+        for box in boxes(cell, "poly", trans):
+            rect("poly", box.left, box.bottom, box.right, box.top)
+        return [], activ
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     low, high = activ.bottom, activ.top
     strips = sorted(boxes(cell, "metal1", trans), key=lambda box: box.center().x, reverse=mirror)
     fingers = sorted(box.center().x for box in boxes(cell, "poly", trans))
@@ -278,6 +289,9 @@ for y, side, gap, centre, left, right in ROWS:
             width = width.width()
             origin = snap(x + width) if mirror else snap(-x - width)
             straps = place(name.lstrip("+^"), origin, y, side, mirror, key.lstrip("+^"))[0]
+            if not straps:
+                x += width + gap
+                continue
             # a joined gate has no drop: Metal1 to the strap before it (+), poly up to the pmos strap (^)
             gate = straps[0].box
             if name[0] in "+^":

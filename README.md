@@ -33,7 +33,7 @@ and signed off extracted; every bench of the slicer simulates that extracted cor
 |---|---|---|
 | strongarm | xschem/strongarm.sch | signal pair and reference pair on one tail, PMOS precharge of P, Q, X and Y |
 | trimcap | xschem/trimcap.sch | binary MOS capacitors, each bit its own device, and the half-step unit |
-| srlatch | xschem/srlatch.sch | set-reset latch that drives D and DB directly from X and Y, with a keeper |
+| srlatch | xschem/srlatch.sch | set-reset latch that drives D and DB directly from X and Y, with a keeper whose pull-downs X and Y cut |
 | core | spice/core.spice, layout/core.py | strongarm, a trimcap on P and on Q, srlatch and a 75 fF capacitor on each gate; drawn |
 | trimdrv | xschem/trimdrv.sch | trim drivers, TP from the code and TQ from its complement |
 | caltg | xschem/caltg.sch | 2:1 mux of 48 um PMOS at each gate (the pin, or the common mode while CAL is high), 150 ohm after each mux, 200 ohm ahead of each reference input |
