@@ -128,7 +128,7 @@ SEEDS := 1 2 3 4 5 6 7 8 9 10
 SETTINGS ?= core=build/extracted/core.spice
 JOBS ?= 3
 
-.PHONY: crossings thr-corners thr-seeds drift slicer-residuals
+.PHONY: crossings thr-corners thr-seeds drift slicer-residuals cm-shift
 
 # the drawn core as signoff extracts it (Magic and netgen, capacitance only), for make sim-NAME and
 # the recorded runs
@@ -177,6 +177,18 @@ drift: netlists rtl build/extracted/core.spice
 	for seed in $(SEEDS); do echo "$$seed $(SETTINGS)"; done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/drift.sh >/dev/null
 	{ echo "make drift, $$(date -u +%F)"; for seed in $(SEEDS); do cat build/runs/drift_$$seed.txt; done; } >doc/runs/drift.txt
 	cat doc/runs/drift.txt
+
+# cal with its common-mode searches (cal.cm_shift_mv, which sign-off leaves out) at the four corners
+# over the ten seeds
+cm-shift: netlists rtl build/extracted/core.spice
+	@mkdir -p doc/runs
+	for corner in "tt process=tt" "ss_cold $(SLOW_COLD)" "ss_hot process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs" \
+	  "ff_hot $(FAST_HOT)"; do \
+	  set -- $$corner; name=$$1; shift; \
+	  for seed in $(SEEDS); do echo "cm_shift_$${name}_$$seed cal common=1 $$* seed=$$seed $(SETTINGS)"; done; \
+	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
+	{ echo "make cm-shift, $$(date -u +%F)"; cat build/runs/cm_shift_*/result.txt; } >doc/runs/cm_shift.txt
+	cat doc/runs/cm_shift.txt
 
 # every slice's residual in the whole slicer, reference at 0 V, over the ten seeds at tt and ss_cold
 slicer-residuals: netlists rtl build/extracted/core.spice

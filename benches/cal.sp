@@ -1,7 +1,7 @@
 cal: offset of the middle slice before and after calibration by its logic, in its place on the ladder
 .param vdd=1.2 vcm=0.75 vref=0.1 noise=1m
 .param per=1n tedge=0.5n
-.param lsb=0.08m far=60m hold=0 held=32
+.param lsb=0.08m far=60m hold=0 held=32 common=0
 .include ../spice/slice.spice
 
 * supply and clock
@@ -40,8 +40,10 @@ rnoise raw smooth 1k
 cnoise smooth 0 20f
 bcm vcmp t3 v=v(smooth)*v(noise)/{vdd} + v(dac)*(1-v(line)/{vdd})
 
-* the codes a run may hold in place of calibration (hold = 1)
+* the codes a run may hold in place of calibration (hold = 1), and the common-mode searches, which
+* the recorded make cm-shift runs (common = 1) and sign-off leaves out for its CPU time
 vhold holds 0 {vdd*hold}
+vcommon commons 0 {vdd*common}
 vheld5 held5 0 {vdd*(floor(held/32)-2*floor(held/64))}
 vheld4 held4 0 {vdd*(floor(held/16)-2*floor(held/32))}
 vheld3 held3 0 {vdd*(floor(held/8)-2*floor(held/16))}
@@ -50,8 +52,8 @@ vheld1 held1 0 {vdd*(floor(held/2)-2*floor(held/4))}
 vheld0 held0 0 {vdd*(held-2*floor(held/2))}
 
 * calibration logic and the searches in Icarus; the logic's delays are the kit flip-flop's
-aadc [clk step d holds held5 held4 held3 held2 held1 held0] [clk_d step_d d_d hold_d h5_d h4_d h3_d h2_d h1_d h0_d] tolog
-aharness [clk_d step_d d_d hold_d h5_d h4_d h3_d h2_d h1_d h0_d] [cal_d h_d c5_d c4_d c3_d c2_d c1_d c0_d done_d noise_d
+aadc [clk step d holds commons held5 held4 held3 held2 held1 held0] [clk_d step_d d_d hold_d common_d h5_d h4_d h3_d h2_d h1_d h0_d] tolog
+aharness [clk_d step_d d_d hold_d common_d h5_d h4_d h3_d h2_d h1_d h0_d] [cal_d h_d c5_d c4_d c3_d c2_d c1_d c0_d done_d noise_d
 + line_d far_d high_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] harness
 adac [cal_d h_d c5_d c4_d c3_d c2_d c1_d c0_d done_d noise_d line_d far_d high_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d
 + a2_d a1_d a0_d p2_d p1_d p0_d] [cals hs c5s c4s c3s c2s c1s c0s done noise line far high a9 a8 a7 a6 a5 a4 a3 a2 a1
@@ -86,7 +88,7 @@ crouteb db 0 16f
 .ic v(d)=0 v(db)={vdd}
 * the run ends a quarter period after a clock edge: ending on the edge itself, where the
 * clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
-.tran {per/4} {tedge+(158.25-77*hold)*per}
+.tran {per/4} {tedge+(129.25-77*hold+29*common)*per}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -100,12 +102,13 @@ let d = v(d)
 let phase = v(phase)
 let done = v(done)
 let h = v(h)
+let common = v(commons)
 let c5 = v(c5)
 let c4 = v(c4)
 let c3 = v(c3)
 let c2 = v(c2)
 let c1 = v(c1)
 let c0 = v(c0)
-wrdata record.txt clk vin source vcal d phase done h c5 c4 c3 c2 c1 c0 vdd
+wrdata record.txt clk vin source vcal d phase done h c5 c4 c3 c2 c1 c0 common vdd
 .endc
 .end

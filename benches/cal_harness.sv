@@ -4,7 +4,7 @@
 // ngspice's d_cosim takes one input and one output vector, each listed MSB first, and serves
 // vectors of at most 32 bits
 module cal_harness (
-  input  logic [9:0]  in,   // clk, step, d, hold, held[5:0]
+  input  logic [10:0] in,   // clk, step, d, hold, common, held[5:0]
   output logic [25:0] out   // cal, h, code[5:0], ready, noise, line, far, high, dac[9:0], phase[2:0]
 );
   localparam int DAC = 10;     // the bench dac's code, by lsb about its middle
@@ -23,9 +23,9 @@ module cal_harness (
   localparam logic [2:0] OPEN = 3'd0, CALIBRATE = 3'd1, HELD = 3'd2, RESIDUAL = 3'd3, COMMON = 3'd4,
                          FINISHED = 3'd5;
 
-  logic clk, step, d, hold;
+  logic clk, step, d, hold, common;
   logic [5:0] held;
-  assign {clk, step, d, hold, held} = in;
+  assign {clk, step, d, hold, common, held} = in;
 
   logic       rst_n = 1'b0;
   logic       logic_cal, logic_h, cal_done;
@@ -79,7 +79,7 @@ module cal_harness (
     if (now == OPEN && slot == RELEASE) now = hold ? HELD : CALIBRATE;
     else if (now == HELD) now = RESIDUAL;
     else if (now == CALIBRATE && cal_done) now = RESIDUAL;
-    else if (now == RESIDUAL && position == 4 * NARROW) now = COMMON;
+    else if (now == RESIDUAL && position == 4 * NARROW) now = common ? COMMON : FINISHED;
     else if (now == COMMON && position == 1 + 4 * NARROW) now = FINISHED;
     if (now != stage) position = 0;
 

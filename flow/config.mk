@@ -7,7 +7,9 @@ export SDC_FILE = $(FLOW_DIR)/slicer_ctrl.sdc
 export SLICER_SDC := $(FLOW_DIR)/slicer_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-export CORE_UTILIZATION = 35
+# at 35 one Metal3 spacing violation between VDD and code[7] took detailed routing 26 iterations
+# (475 s of CPU, 2026-12-26); at 30 it routes clean at the third
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 # repair at both Liberty corners, and hold with room for a D that comes earlier than the window

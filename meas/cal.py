@@ -3,7 +3,7 @@ a decision of the history named. Phase 1: the slice held at code 32 (H = 0) with
 after a 0 (untrimmed). Phases 2 and 3: the residual in use with the code and H that the logic found (or
 that the bench held), after a 0 and after a 1, read on the line (column vin). Phases 4 and 5: the same
 code with CAL forced high, so that the gates sit on the common mode, after a 0 and after a 1, read on
-the source ahead of VCMP (column vcal). The residual is the larger magnitude of phases 2 and 3; the
+the source ahead of VCMP (column vcal), in a run that asks for them (column common high). The residual is the larger magnitude of phases 2 and 3; the
 common-mode shift is the offset on the common mode less the offset in use, the larger of the two
 histories. A search that ends at the edge of its window reads as that edge."""
 
@@ -16,7 +16,7 @@ WIDE, NARROW = 9, 7
 
 
 def measure(path):
-    record = read(path, ["clk", "vin", "source", "vcal", "d", "phase", "done", "h", *BITS, "vdd"])
+    record = read(path, ["clk", "vin", "source", "vcal", "d", "phase", "done", "h", *BITS, "common", "vdd"])
     vdd, edges, period, inputs, phase = sweep(record)
     sources = at(record["time"], record["source"], edges)
     common = at(record["time"], record["vcal"], edges)
@@ -48,6 +48,11 @@ def measure(path):
     figures["code"] = int(sum(bit << (5 - index) for index, bit in enumerate(bits[:, 0])))
     figures["h"] = int(h[0])
 
+    asked = at(record["time"], record["common"], edges[:1])[0] > vdd / 2
+    if not asked:
+        if np.any(phase >= 4):
+            raise MeasureError("common-mode trials in a run that did not ask for them")
+        return figures
     shifts = []
     for number, history in ((4, 0), (5, 1)):
         value, chosen = offset(number, history, common, f"common-mode after a {history}")

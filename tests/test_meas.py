@@ -82,6 +82,27 @@ def test_residual_keeps_sign_and_size_and_takes_the_worse_history(name, after0, 
     assert found["code"] == code and found["h"] == 1
 
 
+# sign-off's runs leave the common-mode searches out: no shift is read, and the rest is as before
+def test_run_without_common_mode_search_reads_the_residual_and_no_shift():
+    found = figures(cal, "cal_in_use_only.txt")
+    assert found["residual_after0_mv"] == pytest.approx(-0.52, abs=0.06)
+    assert found["residual_mv"] == pytest.approx(0.52, abs=0.06)
+    assert found["untrimmed_mv"] == pytest.approx(2.1, abs=0.1)
+    assert "cm_shift_mv" not in found and found["code"] == 30 and found["h"] == 0
+
+
+def test_common_mode_trials_in_a_run_that_did_not_ask_fail(tmp_path):
+    lines = (ROOT / "tests" / "cases" / "cal_after0_worse.txt").read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
+    common = lines[header].split().index("common")
+    lines = lines[:header + 1] + [" ".join("0" if index == common else value for index, value in enumerate(line.split()))
+                                  for line in lines[header + 1:]]
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(record.MeasureError, match="did not ask"):
+        cal.measure(path)
+
+
 def test_residual_outside_the_window_reads_as_its_edge_and_fails_the_limit():
     found = figures(cal, "cal_out_of_window.txt")
     assert found["residual_after0_mv"] == pytest.approx(5.04, abs=0.01)
@@ -292,7 +313,7 @@ def run_offset_deck(offset, folder):
     folder.mkdir()
     (folder / "offset.sp").write_text(deck)
     done = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), str(folder / "offset.sp"), str(folder / "run"),
-                           "hold=1", "held=31", f"offset={offset}"], cwd=ROOT, capture_output=True, text=True)
+                           "hold=1", "held=31", "common=1", f"offset={offset}"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return cal.measure(folder / "run" / "record.txt")
 

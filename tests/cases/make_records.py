@@ -128,10 +128,10 @@ def tcq(name, rise, fall, after0=1.3e-3, after1=-0.4e-3, overdrive=5e-3):
           f"{overdrive * 1e3:g} mV past them, rising D {rise * 1e12:g} ps, falling D {fall * 1e12:g} ps")
 
 
-def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
-    """One slice: untrimmed offset (after a 0), then the residual in use and the offset on the common
-    mode, each (after 0, after 1); the bench's schedule, 9 bits by 0.16 mV and 7 bits by 0.08 mV,
-    conditioning +-60 mV."""
+def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0, asked=True):
+    """One slice: untrimmed offset (after a 0), then the residual in use and, where asked, the offset on
+    the common mode, each (after 0, after 1); the bench's schedule, 9 bits by 0.16 mV and 7 bits by
+    0.08 mV, conditioning +-60 mV."""
     lsb, far = 0.08e-3, 60e-3
     opened = Search(9, 0, 2 * lsb)
     schedule = [-far] * 2 + [symbol for _ in range(9) for symbol in (-far, (opened, 1, "d"))]
@@ -141,8 +141,9 @@ def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
     use0, use1 = Search(7, 0, lsb), Search(7, 0, lsb)
     schedule += [symbol for _ in range(7) for symbol in (-far, (use0, 2, "d"), far, (use1, 3, "d"))]
     forced = len(schedule)
-    common0, common1 = Search(7, 0, lsb), Search(7, 0, lsb)
-    schedule += [-far] + [symbol for _ in range(7) for symbol in (-far, (common0, 4, "d"), far, (common1, 5, "d"))]
+    if asked:
+        common0, common1 = Search(7, 0, lsb), Search(7, 0, lsb)
+        schedule += [-far] + [symbol for _ in range(7) for symbol in (-far, (common0, 4, "d"), far, (common1, 5, "d"))]
     schedule += [0.0] * 2
     count = len(schedule)
 
@@ -160,10 +161,12 @@ def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0):
                "d": output(decided["d"], [0.25e-9] * count), "phase": steps(phases, during_precharge),
                "done": [(0, 0), (edge(ready - 1) + 0.25e-9, 0), (edge(ready - 1) + 0.27e-9, VDD)],
                "h": [(0, 0), (edge(release) + 0.7e-9, 0), (edge(release) + 0.75e-9, VDD * h)], **bits,
-               "vdd": [(0, VDD), (1, VDD)]}
+               "common": [(0, VDD * asked), (1, VDD * asked)], "vdd": [(0, VDD), (1, VDD)]}
+    modes = (f"; on the common mode after a 0 {common[0] * 1e3:g} mV, after a 1 {common[1] * 1e3:g} mV" if asked
+             else "; no common-mode search")
     write(name, columns, edge(count), f"calibration: untrimmed {untrimmed * 1e3:g} mV; in use after a 0 "
-          f"{use[0] * 1e3:g} mV, after a 1 {use[1] * 1e3:g} mV; on the common mode after a 0 {common[0] * 1e3:g} mV, "
-          f"after a 1 {common[1] * 1e3:g} mV; code {code}, H {h}; the pins fall short of each step by {lag:g} of it")
+          f"{use[0] * 1e3:g} mV, after a 1 {use[1] * 1e3:g} mV{modes}; code {code}, H {h}; the pins fall short of "
+          f"each step by {lag:g} of it")
 
 
 def thr(name, vref, upper, lower, lag=0.0):
@@ -284,6 +287,7 @@ if __name__ == "__main__":
     cal("cal_after1_worse.txt", 4.2e-3, (-0.41e-3, 0.73e-3), (-0.61e-3, 1.03e-3), code=28, h=1)
     cal("cal_out_of_window.txt", 1.5e-3, (6.0e-3, 6.0e-3), (6.0e-3, 6.0e-3), lag=0.05)
     cal("cal_beyond_conditioning.txt", -75e-3, (0.2e-3, -0.2e-3), (0.2e-3, -0.2e-3))
+    cal("cal_in_use_only.txt", 2.1e-3, (-0.52e-3, 0.34e-3), (0.0, 0.0), code=30, h=0, asked=False)
     thr("thr_upper_worse.txt", 0.1, (0.4e-3, 1.3e-3), (-0.6e-3, 0.2e-3))
     thr("thr_lower_worse.txt", 0.2, (0.6e-3, -0.2e-3), (-1.3e-3, 0.3e-3))
     thr("thr_out_of_window.txt", 0.05, (7.0e-3, 7.0e-3), (0.1e-3, 0.1e-3), lag=0.05)
