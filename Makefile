@@ -146,7 +146,7 @@ crossings: netlists rtl build/extracted/core.spice
 	  set -- $$crossing; name=$$1; shift; \
 	  for bench in tcq trim noise "thr vref=0.1"; do echo "crossing_$${name}_$${bench%% *} $$bench $$* $(SETTINGS)"; done; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
-	{ echo "make crossings, $$(date -u +%F)"; cat build/runs/crossing_*/result.txt; } >doc/runs/crossings.txt
+	{ echo "make crossings, $$(date -u '+%F %H:%M') UTC"; cat build/runs/crossing_*/result.txt; } >doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
 
 # thr at the sign-off configuration's four corners and three references, no mismatch, for the
@@ -158,7 +158,7 @@ thr-corners: netlists rtl build/extracted/core.spice
 	  set -- $$corner; name=$$1; shift; \
 	  for vref in 50:0.05 100:0.1 200:0.2; do echo "thr_corner_$${name}_$${vref%:*}mv thr vref=$${vref#*:} $$* $(SETTINGS)"; done; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
-	{ echo "make thr-corners, $$(date -u +%F)"; cat build/runs/thr_corner_*/result.txt; } >doc/runs/thr_corners.txt
+	{ echo "make thr-corners, $$(date -u '+%F %H:%M') UTC"; cat build/runs/thr_corner_*/result.txt; } >doc/runs/thr_corners.txt
 	cat doc/runs/thr_corners.txt
 
 # thr at a 200 mV reference over the ten seeds at ss_cold and ff_hot
@@ -168,14 +168,14 @@ thr-seeds: netlists rtl build/extracted/core.spice
 	  echo "thr_seed_ss_cold_$$seed thr vref=0.2 $(SLOW_COLD) seed=$$seed $(SETTINGS)"; \
 	  echo "thr_seed_ff_hot_$$seed thr vref=0.2 $(FAST_HOT) seed=$$seed $(SETTINGS)"; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
-	{ echo "make thr-seeds, $$(date -u +%F)"; cat build/runs/thr_seed_*/result.txt; } >doc/runs/thr_seeds.txt
+	{ echo "make thr-seeds, $$(date -u '+%F %H:%M') UTC"; cat build/runs/thr_seed_*/result.txt; } >doc/runs/thr_seeds.txt
 	cat doc/runs/thr_seeds.txt
 
 # calibrated at one temperature end, measured at the other, over the ten seeds
 drift: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
 	for seed in $(SEEDS); do echo "$$seed $(SETTINGS)"; done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/drift.sh >/dev/null
-	{ echo "make drift, $$(date -u +%F)"; for seed in $(SEEDS); do cat build/runs/drift_$$seed.txt; done; } >doc/runs/drift.txt
+	{ echo "make drift, $$(date -u '+%F %H:%M') UTC"; for seed in $(SEEDS); do cat build/runs/drift_$$seed.txt; done; } >doc/runs/drift.txt
 	cat doc/runs/drift.txt
 
 # cal with its common-mode searches (cal.cm_shift_mv, which sign-off leaves out) at the four corners
@@ -187,7 +187,7 @@ cm-shift: netlists rtl build/extracted/core.spice
 	  set -- $$corner; name=$$1; shift; \
 	  for seed in $(SEEDS); do echo "cm_shift_$${name}_$$seed cal common=1 $$* seed=$$seed $(SETTINGS)"; done; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
-	{ echo "make cm-shift, $$(date -u +%F)"; cat build/runs/cm_shift_*/result.txt; } >doc/runs/cm_shift.txt
+	{ echo "make cm-shift, $$(date -u '+%F %H:%M') UTC"; cat build/runs/cm_shift_*/result.txt; } >doc/runs/cm_shift.txt
 	cat doc/runs/cm_shift.txt
 
 # every slice's residual in the whole slicer, reference at 0 V, over the ten seeds at tt and ss_cold
@@ -197,7 +197,7 @@ slicer-residuals: netlists rtl build/extracted/core.spice
 	  echo "residuals_tt_$$seed residuals seed=$$seed $(SETTINGS)"; \
 	  echo "residuals_ss_cold_$$seed residuals $(SLOW_COLD) seed=$$seed $(SETTINGS)"; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
-	{ echo "make slicer-residuals, $$(date -u +%F)"; cat build/runs/residuals_*/result.txt; } >doc/runs/slicer_residuals.txt
+	{ echo "make slicer-residuals, $$(date -u '+%F %H:%M') UTC"; cat build/runs/residuals_*/result.txt; } >doc/runs/slicer_residuals.txt
 	cat doc/runs/slicer_residuals.txt
 
 

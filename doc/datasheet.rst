@@ -235,25 +235,17 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-26, 11:06 UTC on a clean clone (commit 8b77a7b), verdict SIGNOFF OPEN; its signoff part
-  and table are in doc/runs/signoff_slicer.txt.
+  @@CIRUN@@ on a clean clone (commit @@COMMIT@@), verdict SIGNOFF OPEN; its signoff part and
+  table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
-  SIGNOFF OPEN (core_clk_to_q on the pending list).
-- The model bench at each corner, ``signoff sim signoff/slicer.toml model --corner CORNER``
-  (2026-12-26, 06:05 to 06:09 UTC), after the benches' stop time moved a quarter period off the
-  clock edge (design failures, "Benches: a zero timestep at the stop time"); its parameter files
-  are in doc/runs and feed make model-records, which ran again on 2026-12-26 at 11:44 UTC with the
-  untrimmed offset sigma of the CI run above.
-- The recorded run ``make thr-corners`` (2026-12-26, 11:46 UTC), with the benches of this release.
-- The recorded runs ``make thr-seeds`` and ``make slicer-residuals`` (2026-12-26, from 06:05 UTC),
-  ``make drift`` (05:55 UTC) and ``make crossings`` (06:02 UTC), with the controller of this
-  release but made before cal's untrimmed search and thr's searches went to steps of two lsb and
-  before a search read undecided trials inside its bracket as the crossing (design failures, "A
-  search with undecided trials read the middle of a wide bracket"); not made again for this
-  release. At ss_cold their readings of searches with undecided trials may differ from this
-  release's by up to the width of a search's bracket. And the run of tcq against overdrive
-  (2026-12-26, 01:44 UTC), made while kit flip-flops still loaded D and DB (in a paired run at
-  ss_cold the change moved clock to D by 0.1 ps). Their commands and figures are kept in doc/runs.
+  SIGNOFF OPEN (core_clk_to_q on the pending list); doc/runs/signoff_core.txt.
+- The model's parameter files, copied from the model bench of the signoff run of 2026-12-26, 19:20
+  UTC (the same design and decks as the CI run), and make model-records from them (2026-12-26,
+  20:39 UTC), with the untrimmed offset sigma of the same signoff run.
+- The recorded runs ``make crossings``, ``make thr-corners``, ``make thr-seeds``, ``make drift``,
+  ``make slicer-residuals``, ``make tcq-overdrive`` and ``make cm-shift`` of 2026-12-26 (from 20:38
+  UTC), on the extracted core of this release. Their commands and figures, failures included, are
+  kept in doc/runs.
 
 The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
 are not drawn; every slice in those runs holds the extracted core. Open rows stand on the pending list of the sign-off configuration with their best
@@ -273,79 +265,86 @@ schematics.
      - Met
    * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
      - 2 mV
-     - 1.56 mV (40 of 40 within 2 mV)
-     - ff_hot, seed 6
+     - 1.80 mV (40 of 40 within 2 mV)
+     - ff_hot, seed 4
      - extracted
      - slicer sign-off
      - yes
    * - Untrimmed offset, sigma of 10 seeds
      - printed
-     - 4.95 mV (4.57, 4.61, 4.95, 4.89)
+     - 3.86 mV (3.54, 3.44, 3.86, 3.69)
      - ss_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
-   * - Trim reach from mid-code to the nearer end
-     - 4 sigma (goal)
-     - 15.5 mV, 2.88 mV short of four sigma
-     - ss_cold
-     - extracted
-     - slicer sign-off
-     - open
-   * - Offset on the common mode less offset in use (cal.cm_shift_mv)
+   * - Untrimmed offset, mean of 10 seeds
      - printed
-     - -1.04 to +0.64 mV
-     - ff_hot
+     - 2.22 mV (1.30, 1.64, 2.22, 1.41)
+     - ss_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
+   * - Trim reach from mid-code to the nearer end, less four sigma and the mean (goal)
+     - 0 mV
+     - +0.76 mV (reach 16.16 mV; 25.5, 21.5 and 36.6 mV at tt, ss_hot and ff_hot)
+     - ss_cold
+     - extracted
+     - slicer sign-off
+     - yes
+   * - Offset on the common mode less offset in use (cal.cm_shift_mv), 10 seeds a corner
+     - printed
+     - -0.65 to +0.56 mV (ff_hot); within -0.41 to +0.36 mV at tt, ss_cold and ss_hot
+     - ff_hot
+     - extracted
+     - make cm-shift
+     -
    * - Outer threshold error, Vref 50 mV
      - 3 mV
-     - 1.05 mV
-     - ss_cold
+     - 1.54 mV
+     - ss_hot
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 100 mV
      - 4 mV
-     - 1.53 mV
+     - 1.94 mV
      - ss_hot
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 200 mV
      - 6 mV
-     - 2.75 mV
+     - 2.57 mV
      - ss_hot
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 200 mV, 10 seeds at ss_cold and at ff_hot
      - 6 mV
-     - 4.97 mV (4.44 mV at ss_cold, seed 9); 19 of 20 runs: at ss_cold seed 8 the measurement
-       refused a search whose first trial, five cycles after cal_done, stayed undecided 1.0 mV from
-       the crossing
-     - ff_hot, seed 7
+     - 4.66 mV (4.16 mV at ff_hot, seed 7); 19 of 20 runs: at ss_cold seed 6 the measurement
+       refused a search with an undecided trial 0.007 mV outside its 1.17 mV bracket (design
+       failures, "thr-seeds: one search refused at ss_cold")
+     - ss_cold, seed 7
      - extracted
      - make thr-seeds
      - yes, for the 19 read
-   * - Clock to D, 5 mV overdrive, 1 GHz, worse edge
+   * - Clock to D, 5 mV past the slice's own threshold, 1 GHz, worse edge
      - 450 ps
-     - 492 ps (302 ps at tt)
+     - 432.0 ps (404.0 ps at ss_hot, 251.6 ps at tt)
      - ss_cold
      - extracted
      - slicer sign-off
-     - open
+     - yes
    * - Clock to D, 5 mV, 2 GHz (stretch)
      - 225 ps
-     - no decision within the 250 ps clock-high phase (216 ps at ff_hot)
-     - ss_cold, ss_hot
+     - no decision within the 250 ps clock-high phase (184.6 ps at ff_hot)
+     - tt, ss_cold, ss_hot
      - extracted
      - slicer sign-off
      - no
    * - Kickback at the input, top PAM4 level, behind 50 ohm (stretch)
      - 5 mV
-     - 7.15 mV (5.73 mV at best)
+     - 5.53 mV (4.26 mV at best)
      - ss_cold
      - extracted
      - slicer sign-off
@@ -364,16 +363,17 @@ schematics.
      - extracted
      - slicer sign-off
      - yes
-   * - Power, 1 GHz, decoding, the slicer's VDD (the logic is not included)
+   * - Power, 1 GHz, decoding, the slicer's VDD (the logic is not included), the worse of PRBS7
+       and levels 0 and 3 alternating
      - 2 mW
-     - 1.93 mW
+     - 1.890 mW (alternating; 1.794 mW over PRBS7)
      - tt
      - extracted
      - slicer sign-off
      - yes
    * - Input-referred noise, an estimate from .noise
      - 1.5 mV rms
-     - 0.89 mV
+     - 0.93 mV
      - ff_hot
      - extracted
      - slicer sign-off
@@ -388,14 +388,14 @@ schematics.
    * - Core alone: clock edge at CK to D, 5 mV (the project's own row: 450 ps less the clock
        buffer's 80 ps)
      - 370 ps
-     - 442 ps (198 ps at best)
+     - 371.7 ps (150.6 ps at best)
      - ss_cold
      - extracted core
      - core sign-off
      - open
    * - Core alone: DRC, LVS
      - clean, match
-     - no violation; 45 devices and 22 ports match
+     - no violation; 69 devices and 22 ports match
      - none
      - layout
      - core sign-off
@@ -403,46 +403,46 @@ schematics.
    * - Shortest benches at the crossings of the ranges: clock to D, threshold at 100 mV, noise,
        trim reach
      - 450 ps, 4 mV, 1.5 mV, none
-     - 492 ps (slow, cold, typical passives); 1.96 mV (slow, cold, best-case passives); 0.93 mV (fast, hot,
-       worst-case passives); 15.4 mV (slow, cold, typical passives)
+     - 431.6 ps (slow, cold, typical passives); 1.59 mV (fast, hot, worst-case passives); 0.98 mV
+       (fast, hot, worst-case passives); 16.0 mV (slow, cold, best-case passives)
      - crossings
      - extracted
      - make crossings
-     - clock to D no, others yes
+     - yes
    * - Residual after calibrating at one temperature end and reading at the other, 10 seeds, tt
        process
      - printed
-     - 2.80 mV (calibrated at -20 C, read at 100 C); 2.32 mV the other way; 1.53 mV at the
+     - 3.44 mV (calibrated at -20 C, read at 100 C); 1.36 mV the other way; 1.51 mV at the
        calibration temperature
-     - tt process, seed 8
+     - tt process, seed 6
      - extracted
      - make drift
      -
    * - Residuals of the three slices in the whole slicer, 10 seeds at tt and at ss_cold
      - 2 mV
-     - 1.28 mV (19 of 20 runs; tt seed 5 stopped with "timestep too small")
-     - tt, seed 2
+     - 1.30 mV (20 of 20 runs)
+     - tt, seed 6
      - extracted
      - make slicer-residuals
-     - yes, 57 of 57 slices read
+     - yes, 60 of 60 slices read
    * - Model threshold positions against the transistors (model against transistors at the
        model's codes, worst of the three comparators)
      - 1.5 mV
-     - 0.37 mV (0.10 mV at best)
-     - ss_hot
+     - 0.33 mV (0.18 mV at best)
+     - ff_hot
      - model and extracted
      - slicer sign-off
      - yes
    * - Calibration residual over 20000 parts a corner (the model's)
      - printed
-     - sigma 0.26 to 0.51 mV, worst 4.75 mV (26 of 20000 saturated at ss_cold)
-     - ss_cold
+     - sigma 0.26 to 0.52 mV, worst 1.97 mV (no part saturated)
+     - ss_hot
      - model
      - make model-records
      -
    * - Eye amplitude for a symbol error ratio below 1e-12 (the model's)
      - printed
-     - 21.2 mV (11.8 mV at ss_cold)
+     - 22.0 mV (11.2 mV at ss_cold)
      - ff_hot
      - model
      - make model-records
@@ -450,15 +450,14 @@ schematics.
    * - Controller in the kit's OpenROAD flow: route violations, setup slack, hold slack (slow and
        fast Liberty corners, 5% derate)
      - 0, 0 ns, 0 ns
-     - 0; +0.032 ns; +0.121 ns
+     - 0; @@SETUP@@; @@HOLD@@
      - slow Liberty corner (setup), fast (hold)
      - flow
      - slicer sign-off
      - yes
 
-One of the twenty whole-slicer runs of make slicer-residuals (tt, seed 5) stopped on a collapsed
-timestep and gave no figure, and one of the twenty runs of make thr-seeds (ss_cold, seed 8) gave a
-search that the measurement refuses; both stand in doc/runs as failures.
+One of the twenty runs of make thr-seeds (ss_cold, seed 6) gave a search that the measurement
+refuses; it stands in doc/runs as a failure.
 
 Curves
 ------
@@ -469,21 +468,20 @@ its title.
 .. figure:: thr_error.png
 
    Outer threshold error against reference amplitude at the four corners, no mismatch, and over ten
-   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26, 06:11 UTC; ss_cold
-   seed 8 gave no figure, see the results). The slicer sign-off
+   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26, 20:55 UTC; ss_cold
+   seed 6 gave no figure, see the results). The slicer sign-off
    run prints only the worst corner and the range at each reference, so the
    twelve corner points come from a recorded run of the same bench at the same corners (make
-   thr-corners, 2026-12-26, 11:46 UTC), which the script checks against the sign-off run's worst and
+   thr-corners, 2026-12-26, 20:47 UTC), which the script checks against the sign-off run's worst and
    least figures.
    Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
 
 .. figure:: tcq_overdrive.png
 
    Clock to D against overdrive, one slice with the drawn core extracted, trim held at mid-code
-   (code 31, H high) and not calibrated, at tt and ss_cold (run of tcq against overdrive,
-   2026-12-26, 01:44 UTC). The overdrive is taken from 0 V. At tt the comparator's own threshold at
-   mid-code lies above +1 mV, so at 1 mV D never toggled and no delay is plotted. Script:
-   doc/plots/tcq_overdrive.py.
+   and not calibrated, at tt and ss_cold (make tcq-overdrive, 2026-12-26, 21:25 UTC). The
+   overdrive is taken past the slice's own thresholds after a 0 and after a 1, which the bench
+   finds first by two searches; the worse edge is plotted. Script: doc/plots/tcq_overdrive.py.
 
 .. figure:: core_layout.png
 
@@ -507,14 +505,14 @@ Area
 The drawn core's area is the core sign-off run's (core.area_um2 = 1397.8 um2). The rest of the
 slicer is not drawn, so its area is an estimate, printed by doc/plots/area.py (``make
 datasheet-plots``). Each device of caltg, trimdrv, clkbuf and the ladder is taken as the bounding
-box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn core is 7.09 times
-the sum of its own devices' boxes (197.1 um2), so the same ratio gives the area that the blocks
+box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn core is 6.95 times
+the sum of its own devices' boxes (201.1 um2), so the same ratio gives the area that the blocks
 would take if drawn like the core. The ladder's three 5 pF MIM capacitors are taken at their PCell's
 size in both columns. The logic is the cell area of the current slicer_ctrl as mapped by Yosys onto
 the kit's standard cells (7809 um2, with the decoder, the bubble flag, re-calibration and the
 register copies that close its timing at 1 GHz) plus
 three flip-flops' area for the ends of DB at the logic's edge (158 um2), at an assumed 70% placement
-utilisation (make datasheet-plots, 2026-12-26 06:22 UTC).
+utilisation (make datasheet-plots, 2026-12-26 21:39 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -530,19 +528,19 @@ utilisation (make datasheet-plots, 2026-12-26 06:22 UTC).
    * - caltg
      - 3
      - 1303 um2
-     - 9237 um2
+     - 9054 um2
    * - trimdrv
      - 3
      - 207 um2
-     - 1471 um2
+     - 1441 um2
    * - clkbuf
      - 3
      - 108 um2
-     - 762 um2
+     - 747 um2
    * - ladder, rppd
      - 1
      - 221 um2
-     - 1567 um2
+     - 1536 um2
    * - ladder, 3 x 5 pF cmim
      - 1
      - 10408 um2

@@ -216,8 +216,10 @@ Findings
      - high
      - Not closed: a 6-bit trim cannot reach four sigma at ss_cold and keep a step at ff_hot that
        leaves room in the 2 mV residual (design failures, the trim and four sigma). Sigma, reach
-       and step by corner are in the table below; the goal and residual_offset stay pending.
-     - trim and cal at every corner (CI run of 2026-12-26, 02:31 UTC)
+       and step by corner are in the table below; the goal and residual_offset stayed pending
+       until the core map and the trim bits in fingers (R34).
+     - trim and cal at every corner (CI run of 2026-12-26, 02:31 UTC; the goal +0.76 mV in the
+       signoff run of 2026-12-26, 19:20 UTC)
    * - R26
      - Smaller points: the README had the half-step unit the wrong way round; doc/ and docs/; thr's
        operating point; the untrimmed offset read in 2 mV steps.
@@ -304,8 +306,9 @@ Findings
        pull-downs are cut by X and Y falling (its pull-ups plain); latch pmos 6 um and pairs 0.2 um
        long. The drawn wiring of X and Y stays as large a term as any size (design failures, "Core
        map: one sizing for clock to D, power and the trim's reach").
-     - clk_to_q at every corner (437.5 ps at ss_cold, 409 ps at ss_hot on the redrawn core in the
-       signoff run of 2026-12-26, 17:40 UTC); make core-map (doc/runs/core_map_latch.txt)
+     - clk_to_q at every corner (432.0 ps at ss_cold, 404.0 ps at ss_hot on the redrawn core with
+       the trim bits in fingers, signoff run of 2026-12-26, 19:20 UTC); make core-map
+       (doc/runs/core_map_latch.txt)
    * - R33
      - tcq applied +-5 mV about 0 V, so with the drawn core's offset one edge saw about 4 mV past
        the threshold at ss_cold.
@@ -320,25 +323,31 @@ Findings
      - high
      - One sizing chosen from a map of the core over the pairs, tail, latch, precharge, SR latch,
        clock buffer and trim, with the drawn wiring net by net; limits first where an aim was out
-       of reach. Reached: clock to D, power and the residual within their limits, and the offset
-       shift between calibration and use within -0.56 to +0.64 mV at ff_hot (checked beforehand in
-       the map with the gated keeper, within +-0.65 mV). Not reached: 405 ps and 1.8 mW (behind
-       a tighter drawing of X, Y, P and Q) and the goal (behind the trim's spread over corners).
-     - make core-map (doc/runs/core_map_*.txt); every row in CI
+       of reach; then the trim bits drawn in fingers, which took 8 fF off P and Q. Reached: clock
+       to D (432.0 ps), power (1.890 mW), the residual (1.80 mV) and the goal (+0.76 mV) within
+       their limits; the offset shift between calibration and use within -0.65 to +0.56 mV at
+       ff_hot (checked beforehand in the map with the gated keeper, within +-0.65 mV). Not
+       reached: the aims of 405 ps at ss_cold and 1.8 mW at the alternating pattern (behind a
+       tighter drawing of X, Y, P and Q), room in the goal for a 10-seed sigma's scatter, and the
+       core's own 370 ps (371.7 ps, pending).
+     - make core-map (doc/runs/core_map_*.txt, doc/runs/trim_fingers.txt); every row in the
+       signoff run of 2026-12-26, 19:20 UTC; make cm-shift (doc/runs/cm_shift.txt)
    * - R35
      - PRBS7 toggles about 1.45 of the three comparators a cycle; levels 0 and 3 alternating cost
        about 0.09 mW more and went unmeasured.
      - medium
      - pam4 adds 16 symbols of levels 0 and 3 alternating after the 64 checked ones; power_mw is the
        worse of the two patterns, and errors count over both.
-     - pam4 (1.952 mW at the alternating pattern, tt, signoff run of 2026-12-26, 17:40 UTC);
+     - pam4 (1.890 mW at the alternating pattern and 1.794 mW over PRBS, tt, signoff run of
+       2026-12-26, 19:20 UTC);
        tests/test_meas.py (either pattern the worse, a missing or short stretch refused)
    * - R36
      - The trim's cover left out the untrimmed offset's mean, the drawn core's own offset.
      - medium
      - The goal takes the reach less four sigma less the mean's distance from mid-code, with the
        mean printed at every corner.
-     - goal trim_cover_margin_mv (-1.12 mV, pending), rows untrimmed_mean_*
+     - goal trim_cover_margin_mv (+0.76 mV, met, signoff run of 2026-12-26, 19:20 UTC), rows
+       untrimmed_mean_* (1.30 to 2.22 mV)
    * - R37
      - The model takes offset and gain from the very thresholds it is compared with, on a deck that
        gives every slice its own 50-ohm line.
@@ -485,6 +494,12 @@ its step (trim), in the CI run of 2026-12-26, 02:31 UTC on the drawn core:
 The goal trim_cover_margin_mv is the worst of the last column, -1.97 mV at ss_cold, and stands on the
 pending list with its reasons (R25). The trim is 2.35 times stronger at ff_hot than at ss_cold. (The
 CI run of 01:13 UTC, with kit flip-flops on D and DB, read 15.6 mV and -1.77 mV at ss_cold.)
+
+On the resized core with the trim bits in fingers (signoff run of 2026-12-26, 19:20 UTC) the
+untrimmed sigma reads 3.54, 3.44, 3.86 and 3.69 mV and its mean 1.30, 1.64, 2.22 and 1.41 mV at tt,
+ss_cold, ss_hot and ff_hot, against a reach of 25.5, 16.2, 21.5 and 36.6 mV; the goal, now the reach
+less four sigma less the mean, is +0.76 mV at ss_cold and met, with the trim 2.27 times stronger at
+ff_hot than at ss_cold.
 
 The CI run of 2026-12-26, 11:06 UTC (commit 8b77a7b: cal's untrimmed search and thr's searches by
 two lsb, undecided trials inside a search's bracket read as its crossing, gear; 33 minutes of wall

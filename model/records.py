@@ -19,9 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import slicer_model as model
 
 # untrimmed offset sigma over 10 seeds, one slice, transistors: the stretch rows untrimmed_sigma_*
-# of the CI run of 2026-12-26 11:06 UTC (doc/runs/signoff_slicer.txt), the first with the untrimmed
-# search by 0.16 mV and undecided trials inside a search's bracket read as its crossing
-OFFSET_SIGMA_MV = {"tt": 4.567, "ss_cold": 4.606, "ss_hot": 4.949, "ff_hot": 4.886}
+# of the signoff run of 2026-12-26 19:20 UTC, the resized core as drawn with trim fingers
+OFFSET_SIGMA_MV = {"tt": 3.543, "ss_cold": 3.440, "ss_hot": 3.863, "ff_hot": 3.695}
 PARTS = 20000
 SEED = 1
 

@@ -54,6 +54,19 @@ def errors(path, pattern, keys, failures=None):
     return found
 
 
+def heading(path):
+    """A recorded run's first line, which names its target and date."""
+    return open(path).readline().strip()
+
+
+def ci_run(path):
+    """The run that the sign-off printout came from, as its first line names it."""
+    match = re.search(r"the (CI run of [^(]*UTC)", open(path).readline())
+    if not match:
+        sys.exit(f"{path}: the first line names no CI run")
+    return match.group(1)
+
+
 def main(printout, corners_run, seeds_run, out):
     rows = signoff_rows(printout)
     corners = errors(corners_run, r"^thr_corner_(\w+?)_(\d+)mv: ", [(c, str(v)) for c in CORNERS for v in VREFS])
@@ -87,9 +100,8 @@ def main(printout, corners_run, seeds_run, out):
     axes.set_ylim(0, 7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
-    axes.set_title("transistors, drawn core extracted: corners checked against the CI run\n"
-                   "2026-12-26 11:06 UTC (make thr-corners 11:46 UTC); seeds: make thr-seeds\n"
-                   "06:11 UTC, before the searches went to two lsb", fontsize=8)
+    axes.set_title(f"transistors, drawn core extracted: corners ({heading(corners_run)}) checked\n"
+                   f"against the {ci_run(printout)}; seeds: {heading(seeds_run)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

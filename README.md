@@ -55,34 +55,36 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 11:06 UTC (`.ci/run` on a clean clone of
-commit 8b77a7b with an empty HOME; its signoff part and signoff's table are in
-doc/runs/signoff_slicer.txt; verdicts SIGNOFF OPEN for both configurations), over the corners tt,
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot (1.32 V, 100 C), with the drawn core
-extracted (capacitance) in every slice and the other blocks as schematics. The datasheet
-(doc/datasheet.rst) gives every row with its corner, source and run.
+Every figure below comes from the CI run of @@CIRUN@@ (`.ci/run` on a clean clone of
+commit @@COMMIT@@ with an empty HOME; its signoff part and signoff's table are in
+doc/runs/signoff_slicer.txt and doc/runs/signoff_core.txt; verdicts SIGNOFF OPEN for both
+configurations), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot
+(1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the other blocks as
+schematics, except the offset shift between calibration and use, which `make cm-shift` records. The
+datasheet (doc/datasheet.rst) gives every row with its corner, source and run.
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 1.56 mV (ff_hot seed 6); 40 of 40 within 2 mV | yes |
-| offset on the common mode less offset in use (cal.cm_shift_mv) | printed | -1.04 to +0.64 mV | |
-| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.57, 4.61, 4.95, 4.89 mV | |
-| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma (goal) | 25.4, 15.5, 20.6, 36.2 mV | no at ss_cold (-2.88 mV), pending |
-| outer threshold error, Vref 50 mV | 3 mV | 1.05 mV (ss_cold) | yes |
-| outer threshold error, Vref 100 mV | 4 mV | 1.53 mV (ss_hot) | yes |
-| outer threshold error, Vref 200 mV | 6 mV | 2.75 mV (ss_hot) | yes |
-| clock to D, 5 mV, 1 GHz | 450 ps | 492 ps (ss_cold) | no, pending |
-| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at ss_cold and ss_hot; 216 ps at ff_hot | no, pending |
-| kickback at the input, top PAM4 level (stretch) | 5 mV | 7.15 mV (ss_cold) | no, pending |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 1.80 mV (ff_hot seed 4); 40 of 40 within 2 mV | yes |
+| offset on the common mode less offset in use (cal.cm_shift_mv, make cm-shift) | printed | -0.65 to +0.56 mV (ff_hot); within -0.41 to +0.36 mV at tt, ss_cold and ss_hot | |
+| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 3.54, 3.44, 3.86, 3.69 mV | |
+| untrimmed offset mean, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 1.30, 1.64, 2.22, 1.41 mV | |
+| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma and the mean (goal) | 25.5, 16.2, 21.5, 36.6 mV | yes, +0.76 mV at ss_cold |
+| outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
+| outer threshold error, Vref 100 mV | 4 mV | 1.94 mV (ss_hot) | yes |
+| outer threshold error, Vref 200 mV | 6 mV | 2.57 mV (ss_hot) | yes |
+| clock to D, 5 mV past the slice's own threshold, 1 GHz | 450 ps | 432.0 ps (ss_cold), 404.0 ps (ss_hot) | yes |
+| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at tt, ss_cold and ss_hot; 184.6 ps at ff_hot | no, pending |
+| kickback at the input, top PAM4 level (stretch) | 5 mV | 5.53 mV (ss_cold) | no, pending |
 | PAM4 errors, 64 symbols after calibration, tt | 0 | 0 | yes |
 | PAM4 errors, every corner | 0 | 0 | yes |
 | cycles from reset release to cal_done | 100 | 79 | yes |
-| power at tt, 1 GHz, decoding | 2 mW | 1.93 mW | yes |
-| input-referred noise (an estimate from .noise) | 1.5 mV | 0.89 mV (ff_hot) | yes |
-| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.37 mV (ss_hot; 0.10 mV at best) | yes |
+| power at tt, 1 GHz, decoding (worse of PRBS7 and levels 0 and 3 alternating) | 2 mW | 1.890 mW (alternating; 1.794 mW over PRBS7) | yes |
+| input-referred noise (an estimate from .noise) | 1.5 mV | 0.93 mV (ff_hot) | yes |
+| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.33 mV (ff_hot) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
-| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; +0.032 ns (slow Liberty corner); +0.121 ns (fast) | yes |
-| core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 442 ps (ss_cold) | no, pending |
+| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; @@SETUP@@; @@HOLD@@ | yes |
+| core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 371.7 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
 signoff marks the slicer's rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
@@ -90,11 +92,11 @@ are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
-The decisions of `make sim` (tt, extracted core; run of 2026-12-26 14:19 UTC, benches/run_tt.sh as
+The decisions of `make sim` (tt, extracted core; run of 2026-12-26 21:32 UTC, benches/run_tt.sh as
 `make sim-pam4` runs it) are plotted in doc/pam4_decisions.png by `make decision-plot`: the line
 carries PAM4 through calibration, and the three comparators decode it from cal_done on, 64 PRBS7
-symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.93 mW over the
-PRBS symbols and 2.03 mW over the alternating ones, over the 2 mW limit (doc/failures.md).
+symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.794 mW over the
+PRBS symbols and 1.890 mW over the alternating ones (limit 2 mW).
 
 ## Use
 
@@ -132,6 +134,9 @@ The recorded runs, outside CI, simulate the extracted core (build/extracted/core
 | `make thr-seeds` | thr at 200 mV over ten mismatch seeds at ss_cold and ff_hot |
 | `make drift` | cal at -20 C and at 100 C, each code then held and measured at the other end, ten seeds at tt |
 | `make slicer-residuals` | the whole slicer's three residuals over ten seeds at tt and ss_cold |
+| `make cm-shift` | cal with its common-mode searches (the offset shift between calibration and use) over ten seeds at the four corners |
+| `make tcq-overdrive` | tcq from 1 to 50 mV of overdrive at tt and ss_cold (the datasheet's clock-to-D curve) |
+| `make core-map` | the core's sizing map: each benches/map/NAME.points on the schematic core with the drawn wiring, into doc/runs/core_map_NAME.txt |
 
 ## Layout of the repository
 

@@ -222,7 +222,7 @@ at tt, over the 2 mW limit, which is why P and Q kept 6 um; two thirds of the sl
 the core's switched capacitance and a third the clock buffer charging the tail's and the precharge
 devices' gates.
 
-## The trim covers four sigma at ss_cold in no sizing tried so far
+## The trim covered four sigma at ss_cold in no sizing until its bits were drawn in fingers
 
 The goal trim_cover_margin_mv asks the trim's reach from mid-code to cover four sigma of the
 untrimmed offset at every corner; ss_cold binds, where the capacitive trim is weakest (its weight
@@ -248,7 +248,14 @@ otherwise, would be needed; the goal stays on the pending list.
    17:40 UTC). The map holds no point with a ratio below 2.2 and the trim drivers as they are, so a
    reach of 4.8 sigma plus the mean at ss_cold costs a step above the residual's 1.4 mV budget at
    ff_hot; with long-nmos trim drivers (ratio 1.95) the drivers' own mismatch added about 0.5 mV of
-   sigma and 2 mV of mean in the map. Open.
+   sigma and 2 mV of mean in the map.
+5. Trim bits 2 to 5 drawn as fingers four units wide and the row-end dummies as poly alone (map run
+   doc/runs/trim_fingers.txt): P and Q 8 fF lighter, so the same units weigh more. In the signoff
+   run of 2026-12-26, 19:20 UTC the reach at ss_cold is 16.16 mV, the untrimmed sigma 3.44 mV and
+   its mean 1.64 mV there, and the goal reads +0.76 mV (met), with a reach of 36.6 mV at ff_hot
+   (ratio 2.27) and residual_offset at most 1.80 mV (ff_hot, seed 4). A 10-seed sigma scatters
+   by about a fifth, some 2.8 mV in four sigma at ss_cold, so the margin does not hold that room:
+   another draw of ten seeds could still miss the goal.
 
 ## Trim: its weight at ff_hot stays about twice that at ss_cold
 
@@ -362,7 +369,7 @@ slicer decks end a quarter period after the edge; the measurement scripts alread
 clock edge as unfinished, so they read the same decisions. tcq, kick and core_tcq, short and
 without the logic, keep their ends (their measurement would take one edge more).
 
-## thr-seeds: one search refused at ss_cold (seed 8, then seed 4)
+## thr-seeds: one search refused at ss_cold (seed 8, then seed 4, then seed 6)
 
 In make thr-seeds of 2026-12-26 (05:40 and 06:11 UTC, the controller that meets setup), the run at
 ss_cold, seed 8 gives no figure: in the search of the lower threshold after a 0, the first trial,
@@ -379,7 +386,12 @@ ss_cold: in the search of the lower threshold after a 1, an
 undecided trial lies 0.06 mV below the highest trial decided 0, and the rule for undecided trials
 outside the bracket takes the span of the whole bracket with them; the bracket was 1.02 mV wide,
 since the harness had read an earlier undecided trial as a 1, so the span was 1.08 mV. Open: that
-rule should take the undecided trials' own span, as the rule inside the bracket now does.
+rule should take the undecided trials' own span, as the rule inside the bracket now does. On the
+resized core with the trim bits in fingers (make thr-seeds, 2026-12-26 20:55 UTC) seed 8 reads 2.70
+mV and seed 4 1.28 mV, and seed 6 at ss_cold is refused the same way: in the search of the lower
+threshold after a 1, an undecided trial at -135.084 mV lies 0.007 mV below the highest trial
+decided 0 (-135.077 mV), and the lowest 1 is at -133.910 mV, so the span is 1.17 mV. It stays in
+doc/runs/thr_seeds.txt as a listed miss; the rule is unchanged.
 
 ## A search with undecided trials read the middle of a wide bracket
 
@@ -422,6 +434,22 @@ but trade the unit capacitors' matching for simulation time. The machine's speed
 far more than the cut: the twelve thr runs of make thr-corners, eight at a time with gear, took 179
 to 205 s at 06:05 UTC and 301 to 386 s at 11:46 UTC with six cycles fewer, and the CI runs of 11:06
 and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). Open.
+3. The trim bits drawn in fingers four units wide (a third of the core's instances gone) brought a
+   cal run at tt to about 65 s. The signoff run of 2026-12-26, 19:20 UTC then took 7,964 s of CPU
+   (user and sys of make signoff): cal 40 runs 2,620 s, thr 12 runs 2,581 s, pam4 4 runs 1,091 s,
+   the flow 635 s, the model 351 s with its planted fault, tcq 293 s with its planted fault, trim
+   128 s, kick 70 s, the core's runs 54 s, noise 26 s (each run's time from its folder). Two cuts
+   (this stop, bench runs of 2026-12-26 from 20:10 UTC): the flow's detailed routing spent 26
+   iterations on one Metal3 spacing violation between VDD and code[7]; at 30% core utilisation in
+   place of 35% it routes clean at the third, 303 s of CPU for the whole flow against 635 s, with
+   setup and hold slack still positive. cal's common-mode searches (29 of 158 cycles), which give
+   cal.cm_shift_mv and no row, moved to the recorded make cm-shift: 65 s against 76 s for cal at
+   tt, seed 1, with the same figures. Tried and dropped, each on cal at tt, seed 1, side by side:
+   KLU (66.0 s against 67.4 s), minbreak 0.1 ps (no faster), abstol 1e-10 with vntol 1e-5 (3% fewer
+   Newton iterations), saving only the vectors that the record needs (1.5%), and the harness's step
+   clock made digital (a fifth fewer timepoints but no less time, and the searches fell out of
+   step). Device loading is 84% of a run's time (ngspice's own statistics), so only fewer device
+   instances or fewer simulated cycles shorten the benches.
 
 ## Power: 2.03 mW at tt when every comparator toggles
 
@@ -433,7 +461,8 @@ power_mw is the worse pattern's: 1.929 mW over PRBS, 2.030 mW over the stretch's
 (benches/run_tt.sh benches/pam4.sp, tt, extracted core, 2026-12-26 14:19 UTC). The row misses its
 2 mW limit by 0.03 mW. Fix: the resized core (below, "Core map: one sizing for clock to D, power
 and the trim's reach"), whose 0.2 um pairs and lighter latch bring the slice down by about 30 uW:
-1.952 mW at the alternating pattern in the signoff run of 2026-12-26, 17:40 UTC.
+1.952 mW at the alternating pattern in the signoff run of 2026-12-26, 17:40 UTC, and 1.890 mW
+(1.794 mW over PRBS) with the trim bits in fingers (signoff run of 2026-12-26, 19:20 UTC).
 
 ## Core map, comparator group: sizings that failed or came out badly
 
@@ -543,6 +572,13 @@ offset shift between calibration and use at ff_hot was checked in the map before
 point with the gated keeper: -0.64 to +0.48 mV over ten seeds, residual at most 1.40 mV
 (doc/runs/core_map_cal_ff_hot.txt); on the drawn core it reads -0.56 to +0.64 mV (signoff run of
 2026-12-26, 17:40 UTC).
+The trim bits were then drawn as fingers four units wide (the trim note above), which took 8 fF
+off P and Q. In the signoff run of 2026-12-26, 19:20 UTC: clk_to_q 432.0 ps at ss_cold and 404.0 ps
+at ss_hot (limit 450), the core alone 371.7 ps at ss_cold against the project's own 370 ps (pending),
+power 1.890 mW at the alternating pattern and 1.794 mW over PRBS (limit 2), residual_offset 1.80 mV
+at ff_hot (limit 2) and the goal +0.76 mV. The offset shift between calibration and use reads -0.65
+to +0.56 mV at ff_hot over the ten seeds in the same run, over the plan's 0.3 mV but inside the
+residual. Of the aims, 405 ps is reached at ss_hot only, and 1.8 mW over PRBS only.
 
 ## The planted clock-to-D fault went unseen once the core was drawn
 
@@ -557,5 +593,7 @@ narrow): 557 ps at ss_cold and 527 ps at ss_hot in bench runs of 2026-12-26.
 At 2 GHz precharge begins 250 ps after the edge. The resized core decides in 255 ps at tt, 437.5 ps at
 ss_cold and 409 ps at ss_hot at 1 GHz, so at 2 GHz D does not follow the input at those corners and
 the stretch row clk_to_q_2ghz reads the half period; ff_hot gives 186 ps (signoff run of 2026-12-26,
-17:40 UTC). Not fixed: the stretch row stays on the pending list.
+17:40 UTC), and 184.6 ps with the trim bits in fingers, whose core decides in 252 ps at tt, 432 ps at
+ss_cold and 404 ps at ss_hot at 1 GHz (signoff run of 2026-12-26, 19:20 UTC). Not fixed: the stretch
+row stays on the pending list.
 
