@@ -1,5 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# numpy's OpenBLAS otherwise starts a thread a core in every measurement script that signoff runs
+# (it sets OMP_NUM_THREADS to the core count), some 0.5 s of CPU each for nothing
+export OPENBLAS_NUM_THREADS := 1
 # the project's Python (numpy, pytest, matplotlib, klayout): a venv in build/ from requirements.txt,
 # made again when requirements.txt changes; the copy of requirements.txt in it marks it complete
 VENV := build/venv

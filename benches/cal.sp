@@ -20,7 +20,8 @@ rrefn refns refn 50
 xladder refp refn t5 t3 t1 0 ladder
 
 * bench dac: a 10-bit code about 0 by lsb (window +-40.9 mV, which the untrimmed search steps by two
-* lsb; the residual and common-mode searches use 7 bits of it by lsb, +-5.0 mV), or the conditioning
+* lsb; the residual searches use 6 bits of it by lsb, +-2.5 mV, beyond the residual's 2 mV, and the
+* common-mode searches 7 bits, +-5.0 mV), or the conditioning
 * levels +-far. It moves 200 ps after the step clock falls, and drives the line, or the source ahead
 * of VCMP while CAL is forced high.
 bdac dac 0 v=v(far)/{vdd}*(2*v(high)/{vdd}-1)*{far} + (1-v(far)/{vdd})*{lsb}*((512*v(a9)+256*v(a8)+128*v(a7)
@@ -88,7 +89,7 @@ crouteb db 0 16f
 .ic v(d)=0 v(db)={vdd}
 * the run ends a quarter period after a clock edge: ending on the edge itself, where the
 * clock's breakpoint meets the stop time, left ngspice a zero timestep (thr, ss_cold seeds 5 and 6)
-.tran {per/4} {tedge+(129.25-77*hold+29*common)*per}
+.tran {per/4} {tedge+(125.25-77*hold+29*common)*per}
 .control
 set wr_singlescale
 set wr_vecnames

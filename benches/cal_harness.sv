@@ -9,7 +9,8 @@ module cal_harness (
 );
   localparam int DAC = 10;     // the bench dac's code, by lsb about its middle
   localparam int WIDE = 9;     // the untrimmed search, by two lsb over the dac's whole window
-  localparam int NARROW = 7;   // the residual and common-mode searches, by lsb about the middle
+  localparam int NARROW = 6;   // the residual searches, by lsb about the middle
+  localparam int COMMON_BITS = 7;  // the common-mode searches, by lsb about the middle
   localparam int UNTRIMMED = 2;
   localparam int RELEASE = UNTRIMMED + 2 * WIDE;
 
@@ -47,9 +48,9 @@ module cal_harness (
   logic [DAC-1:0]  dac = '0;
   logic [2:0]  phase = '0;
 
-  logic [WIDE-1:0]   untrimmed;
-  logic [NARROW-1:0] trial [4];
-  logic [4:0]        finished;
+  logic [WIDE-1:0]        untrimmed;
+  logic [COMMON_BITS-1:0] trial [4];
+  logic [4:0]             finished;
 
   always_ff @(posedge clk)
     begun <= 1'b1;
@@ -59,11 +60,16 @@ module cal_harness (
     .trial(untrimmed), .finished(finished[0])
   );
 
+  // the residual's two searches have NARROW bits, the common mode's COMMON_BITS, each held in the
+  // low bits of its trial
   for (genvar k = 0; k < 4; k++) begin : searches
-    search #(.BITS(NARROW)) threshold (
+    localparam int BITS = k < 2 ? NARROW : COMMON_BITS;
+    logic [BITS-1:0] found;
+    search #(.BITS(BITS)) threshold (
       .clk(clk), .start(!begun), .take(decided == 3'(k + 2)), .decision(d),
-      .trial(trial[k]), .finished(finished[k + 1])
+      .trial(found), .finished(finished[k + 1])
     );
+    assign trial[k] = COMMON_BITS'(found);
   end
 
   // symbols change on the bench's step clock, which falls 0.4 period after each rising edge: the
@@ -80,7 +86,7 @@ module cal_harness (
     else if (now == HELD) now = RESIDUAL;
     else if (now == CALIBRATE && cal_done) now = RESIDUAL;
     else if (now == RESIDUAL && position == 4 * NARROW) now = common ? COMMON : FINISHED;
-    else if (now == COMMON && position == 1 + 4 * NARROW) now = FINISHED;
+    else if (now == COMMON && position == 1 + 4 * COMMON_BITS) now = FINISHED;
     if (now != stage) position = 0;
 
     next = IDLE;
@@ -104,7 +110,8 @@ module cal_harness (
     high <= next == HIGH;
     case (next)
       UNTRIMMED0: dac <= {untrimmed, 1'b0};
-      USE0, USE1, COMMON0, COMMON1: dac <= DAC'(1 << (DAC - 1)) - DAC'(1 << (NARROW - 1)) + DAC'(trial[next - 2]);
+      USE0, USE1: dac <= DAC'(1 << (DAC - 1)) - DAC'(1 << (NARROW - 1)) + DAC'(trial[next - 2]);
+      COMMON0, COMMON1: dac <= DAC'(1 << (DAC - 1)) - DAC'(1 << (COMMON_BITS - 1)) + DAC'(trial[next - 2]);
       default: dac <= DAC'(1 << (DAC - 1));
     endcase
     phase <= next <= COMMON1 ? next : IDLE;

@@ -3,16 +3,17 @@ a decision of the history named. Phase 1: the slice held at code 32 (H = 0) with
 after a 0 (untrimmed). Phases 2 and 3: the residual in use with the code and H that the logic found (or
 that the bench held), after a 0 and after a 1, read on the line (column vin). Phases 4 and 5: the same
 code with CAL forced high, so that the gates sit on the common mode, after a 0 and after a 1, read on
-the source ahead of VCMP (column vcal), in a run that asks for them (column common high). The residual is the larger magnitude of phases 2 and 3; the
-common-mode shift is the offset on the common mode less the offset in use, the larger of the two
-histories. A search that ends at the edge of its window reads as that edge."""
+the source ahead of VCMP (column vcal), in a run that asks for them (column common high). The
+residual is the larger magnitude of phases 2 and 3; the common-mode shift is the offset on the common
+mode less the offset in use, the larger of the two histories. A residual or common-mode search that
+ends at the edge of its window reads as that edge; an untrimmed search that does fails."""
 
 import numpy as np
 
 from record import MeasureError, at, decisions, main, read, search, sweep
 
 BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
-WIDE, NARROW = 9, 7
+WIDE, NARROW, COMMON = 9, 6, 7
 
 
 def measure(path):
@@ -25,8 +26,11 @@ def measure(path):
 
     def offset(number, history, column, name):
         chosen = phase == number
-        value, edge = search(column, decided, chosen, history, WIDE if number == 1 else NARROW,
-                             sources if column is inputs else column)
+        bits = WIDE if number == 1 else NARROW if number <= 3 else COMMON
+        value, edge = search(column, decided, chosen, history, bits, sources if column is inputs else column)
+        if edge and number == 1:
+            # a clipped untrimmed offset would shrink the sigma that the goal judges
+            raise MeasureError(f"the untrimmed search ended at its window's edge, {value * 1e3:.3g} mV")
         if edge:
             print(f"note: the {name} search ended at its window's edge, {value * 1e3:.3g} mV")
         return value, chosen

@@ -105,8 +105,14 @@ def test_common_mode_trials_in_a_run_that_did_not_ask_fail(tmp_path):
 
 def test_residual_outside_the_window_reads_as_its_edge_and_fails_the_limit():
     found = figures(cal, "cal_out_of_window.txt")
-    assert found["residual_after0_mv"] == pytest.approx(5.04, abs=0.01)
+    assert found["residual_after0_mv"] == pytest.approx(2.48, abs=0.01)
     assert found["residual_mv"] > 2.0
+
+
+# a clipped untrimmed offset would shrink the sigma, so it fails rather than reading as the edge
+def test_untrimmed_offset_outside_the_window_fails():
+    with pytest.raises(record.MeasureError, match="untrimmed search ended at its window's edge"):
+        figures(cal, "cal_untrimmed_out_of_window.txt")
 
 
 def test_offset_beyond_the_conditioning_level_fails():
@@ -313,7 +319,7 @@ def run_offset_deck(offset, folder):
     folder.mkdir()
     (folder / "offset.sp").write_text(deck)
     done = subprocess.run([str(ROOT / "benches" / "run_deck.sh"), str(folder / "offset.sp"), str(folder / "run"),
-                           "hold=1", "held=31", "common=1", f"offset={offset}"], cwd=ROOT, capture_output=True, text=True)
+                           "hold=1", "held=31", "common=1", "lsb=0.16m", f"offset={offset}"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return cal.measure(folder / "run" / "record.txt")
 
@@ -321,7 +327,8 @@ def run_offset_deck(offset, folder):
 # the cal bench with the code held at the balance point (31, H = 1) and a source of known sign and
 # size in series with INP, so the slice sees the line less the offset. The nominal slice has a small
 # offset of its own, so the pair of runs is judged: each must keep its sign, and half their difference
-# must give back the source's 3 mV. On the common mode the source is cut off, so the shift is its
+# must give back the source's 3 mV. The dac steps by 0.16 mV, so that the residual searches reach
+# +-5 mV. On the common mode the source is cut off, so the shift is its
 # negative.
 def test_transistor_slice_shows_a_bench_offset_with_its_sign(tmp_path):
     plus = run_offset_deck(3e-3, tmp_path / "plus")

@@ -130,16 +130,16 @@ def tcq(name, rise, fall, after0=1.3e-3, after1=-0.4e-3, overdrive=5e-3):
 
 def cal(name, untrimmed, use, common, code=35, h=1, lag=0.0, asked=True):
     """One slice: untrimmed offset (after a 0), then the residual in use and, where asked, the offset on
-    the common mode, each (after 0, after 1); the bench's schedule, 9 bits by 0.16 mV and 7 bits by
-    0.08 mV, conditioning +-60 mV."""
+    the common mode, each (after 0, after 1); the bench's schedule, 9 bits by 0.16 mV, then 6 bits
+    (residual) and 7 bits (common mode) by 0.08 mV, conditioning +-60 mV."""
     lsb, far = 0.08e-3, 60e-3
     opened = Search(9, 0, 2 * lsb)
     schedule = [-far] * 2 + [symbol for _ in range(9) for symbol in (-far, (opened, 1, "d"))]
     release = len(schedule)
     schedule += [0.0] * 72
     ready = len(schedule)
-    use0, use1 = Search(7, 0, lsb), Search(7, 0, lsb)
-    schedule += [symbol for _ in range(7) for symbol in (-far, (use0, 2, "d"), far, (use1, 3, "d"))]
+    use0, use1 = Search(6, 0, lsb), Search(6, 0, lsb)
+    schedule += [symbol for _ in range(6) for symbol in (-far, (use0, 2, "d"), far, (use1, 3, "d"))]
     forced = len(schedule)
     if asked:
         common0, common1 = Search(7, 0, lsb), Search(7, 0, lsb)
@@ -287,6 +287,7 @@ if __name__ == "__main__":
     cal("cal_after1_worse.txt", 4.2e-3, (-0.41e-3, 0.73e-3), (-0.61e-3, 1.03e-3), code=28, h=1)
     cal("cal_out_of_window.txt", 1.5e-3, (6.0e-3, 6.0e-3), (6.0e-3, 6.0e-3), lag=0.05)
     cal("cal_beyond_conditioning.txt", -75e-3, (0.2e-3, -0.2e-3), (0.2e-3, -0.2e-3))
+    cal("cal_untrimmed_out_of_window.txt", 45e-3, (0.2e-3, -0.2e-3), (0.2e-3, -0.2e-3))
     cal("cal_in_use_only.txt", 2.1e-3, (-0.52e-3, 0.34e-3), (0.0, 0.0), code=30, h=0, asked=False)
     thr("thr_upper_worse.txt", 0.1, (0.4e-3, 1.3e-3), (-0.6e-3, 0.2e-3))
     thr("thr_lower_worse.txt", 0.2, (0.6e-3, -0.2e-3), (-1.3e-3, 0.3e-3))
