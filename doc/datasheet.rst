@@ -235,16 +235,17 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  @@CIRUN@@ on a clean clone (commit @@COMMIT@@), verdict SIGNOFF OPEN; its signoff part and
+  2026-12-26, 22:44 UTC on a clean clone (commit bb694c1), verdict SIGNOFF PASS; its signoff part and
   table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
   SIGNOFF OPEN (core_clk_to_q on the pending list); doc/runs/signoff_core.txt.
 - The model's parameter files, copied from the model bench of the signoff run of 2026-12-26, 19:20
   UTC (the same design and decks as the CI run), and make model-records from them (2026-12-26,
   20:39 UTC), with the untrimmed offset sigma of the same signoff run.
-- The recorded runs ``make crossings``, ``make thr-corners``, ``make thr-seeds``, ``make drift``,
-  ``make slicer-residuals``, ``make tcq-overdrive`` and ``make cm-shift`` of 2026-12-26 (from 20:38
-  UTC), on the extracted core of this release. Their commands and figures, failures included, are
+- The recorded runs ``make crossings``, ``make thr-corners``, ``make thr-seeds``,
+  ``make slicer-residuals`` and ``make tcq-overdrive`` of 2026-12-26 (from 20:38 UTC), and
+  ``make drift`` and ``make cm-shift`` again from 23:05 UTC once cal's residual searches went to 6
+  bits, on the extracted core of this release. Their commands and figures, failures included, are
   kept in doc/runs.
 
 The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
@@ -293,7 +294,7 @@ schematics.
      - yes
    * - Offset on the common mode less offset in use (cal.cm_shift_mv), 10 seeds a corner
      - printed
-     - -0.65 to +0.56 mV (ff_hot); within -0.41 to +0.36 mV at tt, ss_cold and ss_hot
+     - -0.64 to +0.56 mV (ff_hot); within -0.40 to +0.32 mV at tt, ss_cold and ss_hot
      - ff_hot
      - extracted
      - make cm-shift
@@ -412,8 +413,9 @@ schematics.
    * - Residual after calibrating at one temperature end and reading at the other, 10 seeds, tt
        process
      - printed
-     - 3.44 mV (calibrated at -20 C, read at 100 C); 1.36 mV the other way; 1.51 mV at the
-       calibration temperature
+     - 3.44 mV (calibrated at -20 C, read at 100 C); 1.36 mV the other way; 1.67 mV at the
+       calibration temperature; seed 5 at -20 C stopped on a collapsed timestep, so 9 of 10 seeds
+       calibrated cold
      - tt process, seed 6
      - extracted
      - make drift
@@ -450,14 +452,16 @@ schematics.
    * - Controller in the kit's OpenROAD flow: route violations, setup slack, hold slack (slow and
        fast Liberty corners, 5% derate)
      - 0, 0 ns, 0 ns
-     - 0; @@SETUP@@; @@HOLD@@
+     - 0; +0.026 ns; +0.120 ns
      - slow Liberty corner (setup), fast (hold)
      - flow
      - slicer sign-off
      - yes
 
 One of the twenty runs of make thr-seeds (ss_cold, seed 6) gave a search that the measurement
-refuses; it stands in doc/runs as a failure.
+refuses, and one of the forty runs of make drift (seed 5, calibrated at -20 C) stopped on a collapsed
+timestep (design failures, "Benches: ngspice stopped with "timestep too small""); both stand in
+doc/runs as failures.
 
 Curves
 ------

@@ -43,7 +43,8 @@ Findings
        decision in flight at any change of its outputs.
      - rtl (pipeline model in the bench); cal and pam4 with the kit flip-flop's delays in d_cosim;
        flow_setup and flow_hold with D's window from clock to D in the constraints (CI run of
-       2026-12-26, 06:37 UTC: +0.032 ns setup at the slow Liberty corner, +0.121 ns hold)
+       2026-12-26, 06:37 UTC: +0.032 ns setup at the slow Liberty corner, +0.121 ns hold; CI run of
+       2026-12-26, 22:44 UTC, at 30% core utilisation: +0.026 ns and +0.120 ns)
    * - R4
      - 1 GHz leaves about 0.4 ns of gates at the slow Liberty corner.
      - medium
@@ -51,7 +52,8 @@ Findings
        still missed setup by 0.056 ns: a third synchroniser stage per register group, copies of
        every register that drove more than a few gates, and a thermometer vote counter closed it
        (design failures, "flow: setup missed by 0.056 ns at the slow Liberty corner").
-     - flow_setup (CI run of 2026-12-26, 06:37 UTC: +0.032 ns); pam4.cal_cycles (79)
+     - flow_setup (CI run of 2026-12-26, 06:37 UTC: +0.032 ns; 22:44 UTC: +0.026 ns);
+       pam4.cal_cycles (79)
    * - R5
      - A sign-only search leaves up to a full step; the trim's strength spreads over corners; m=
        copies share one mismatch draw.
@@ -325,13 +327,15 @@ Findings
        clock buffer and trim, with the drawn wiring net by net; limits first where an aim was out
        of reach; then the trim bits drawn in fingers, which took 8 fF off P and Q. Reached: clock
        to D (432.0 ps), power (1.890 mW), the residual (1.80 mV) and the goal (+0.76 mV) within
-       their limits; the offset shift between calibration and use within -0.65 to +0.56 mV at
-       ff_hot (checked beforehand in the map with the gated keeper, within +-0.65 mV). Not
+       their limits; the offset shift between calibration and use within -0.64 to +0.56 mV at
+       ff_hot in make cm-shift (checked beforehand in the map with the gated keeper, within
+       +-0.65 mV). Not
        reached: the aims of 405 ps at ss_cold and 1.8 mW at the alternating pattern (behind a
        tighter drawing of X, Y, P and Q), room in the goal for a 10-seed sigma's scatter, and the
        core's own 370 ps (371.7 ps, pending).
      - make core-map (doc/runs/core_map_*.txt, doc/runs/trim_fingers.txt); every row in the
-       signoff run of 2026-12-26, 19:20 UTC; make cm-shift (doc/runs/cm_shift.txt)
+       signoff run of 2026-12-26, 19:20 UTC and the CI run of 22:44 UTC; make cm-shift
+       (doc/runs/cm_shift.txt, 23:17 UTC)
    * - R35
      - PRBS7 toggles about 1.45 of the three comparators a cycle; levels 0 and 3 alternating cost
        about 0.09 mW more and went unmeasured.
@@ -521,3 +525,16 @@ row for row. It summed 13,023 s over its run folders and 65 s of pytest, about 1
 445 s, the model 339 s, trim 261 s, the faults 194 s, kick 143 s, tcq 86 s, noise 51 s, the core's
 runs 27 s. The machine was slower again than at 11:06 UTC (thr's runs took longer with three cycles
 fewer). The budget of 7,200 s is missed and stays open.
+
+From here the figure is the CPU time of the whole of .ci/run (user plus sys of ``time .ci/run``).
+The signoff run of 2026-12-26, 19:20 UTC on the resized core with the trim bits in fingers took
+7,964 s for make signoff alone, of which the flow's detailed routing spent 475 s clearing one
+spacing violation. With the flow at 30% utilisation and cal's common-mode searches moved to make
+cm-shift, the CI run of 2026-12-26, 21:38 UTC (commit 86f3792, 20 minutes) took 7,242 s (user
+7,157 s, sys 85 s): cal 40 x 47 to 73 s (2,244 s), thr 12 x 218 to 244 s (2,792 s), pam4 4 x 213 to
+235 s (905 s), the flow 298 s, the model 175 s and its planted fault 97 s, tcq 192 s and its planted
+fault 61 s, trim 127 s, kick 67 s, the core's runs 53 s, noise 16 s, pytest 72 s. With cal's residual
+searches by 6 bits and one OpenBLAS thread, the CI run of 2026-12-26, 22:44 UTC (commit bb694c1, 21
+minutes) took 7,549 s (user 7,459 s, sys 90 s), with pam4 now 4 x 266 to 279 s (1,099 s): the
+machine was slower again, and the budget stays open (signoff/pending, ci_cpu_time; design failures,
+"CI: the sum of run times over the budget in the machine's slow hours").

@@ -55,10 +55,10 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of @@CIRUN@@ (`.ci/run` on a clean clone of
-commit @@COMMIT@@ with an empty HOME; its signoff part and signoff's table are in
-doc/runs/signoff_slicer.txt and doc/runs/signoff_core.txt; verdicts SIGNOFF OPEN for both
-configurations), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot
+Every figure below comes from the CI run of 2026-12-26, 22:44 UTC (`.ci/run` on a clean clone of
+commit bb694c1 with an empty HOME; its signoff part and signoff's table are in
+doc/runs/signoff_slicer.txt and doc/runs/signoff_core.txt; verdicts SIGNOFF PASS for the slicer
+and SIGNOFF OPEN for the core), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot
 (1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the other blocks as
 schematics, except the offset shift between calibration and use, which `make cm-shift` records. The
 datasheet (doc/datasheet.rst) gives every row with its corner, source and run.
@@ -66,7 +66,7 @@ datasheet (doc/datasheet.rst) gives every row with its corner, source and run.
 | row | limit | figure | met |
 |---|---|---|---|
 | residual offset after calibration, 10 seeds a corner | 2 mV | 1.80 mV (ff_hot seed 4); 40 of 40 within 2 mV | yes |
-| offset on the common mode less offset in use (cal.cm_shift_mv, make cm-shift) | printed | -0.65 to +0.56 mV (ff_hot); within -0.41 to +0.36 mV at tt, ss_cold and ss_hot | |
+| offset on the common mode less offset in use (cal.cm_shift_mv, make cm-shift) | printed | -0.64 to +0.56 mV (ff_hot); within -0.40 to +0.32 mV at tt, ss_cold and ss_hot | |
 | untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 3.54, 3.44, 3.86, 3.69 mV | |
 | untrimmed offset mean, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 1.30, 1.64, 2.22, 1.41 mV | |
 | trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma and the mean (goal) | 25.5, 16.2, 21.5, 36.6 mV | yes, +0.76 mV at ss_cold |
@@ -83,7 +83,7 @@ datasheet (doc/datasheet.rst) gives every row with its corner, source and run.
 | input-referred noise (an estimate from .noise) | 1.5 mV | 0.93 mV (ff_hot) | yes |
 | model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.33 mV (ff_hot) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
-| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; @@SETUP@@; @@HOLD@@ | yes |
+| OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; +0.026 ns (slow Liberty corner); +0.120 ns (fast) | yes |
 | core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 371.7 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
@@ -112,7 +112,9 @@ xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenRO
 with venv, and `signoff`, the sign-off command that this project needs and does not contain
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
-system packages that are missing and runs `make test`.
+system packages that are missing and runs `make test`: about 20 minutes on eight cores, and 7,242 s
+and 7,549 s of CPU in the CI runs of 2026-12-26 at 21:38 and 22:44 UTC, over the project's budget of
+7,200 s (signoff/pending, ci_cpu_time).
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another

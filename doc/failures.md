@@ -321,6 +321,12 @@ On the resized core (below) pam4 at ff_hot stopped the same way at 47.7 ns in a 
 ps, xtrtol 3 or 7, abstol 1e-11 and rshunt 1e12 each ran it through with 0 errors and the same power
 to 0.001 mW; gmin 1e-11 and maxord 2 did not. The configurations now use minbreak 1 ps, which merges
 breakpoints closer than a fiftieth of the benches' 50 ps edges.
+With minbreak 1 ps the collapse still comes back now and then: under xtrtol 7, seed 10 of make drift
+at -20 C stopped at 2.7 ns (twice, 2026-12-26 22:35 UTC), and under xtrtol 5, once cal's residual
+searches went to 6 bits, seed 5 at -20 C stopped at 109.8 ns in its residual search (make drift,
+2026-12-26 23:10 UTC), where the 7-bit searches had run the same seed through at 20:45 UTC. Both
+CI runs of 21:38 and 22:44 UTC ran all their 64 long runs through. Not fixed: the drift run stays
+in doc/runs/drift.txt as a listed miss, and a CI run that meets the collapse fails.
 
 ## flow: setup missed by 0.056 ns at the slow Liberty corner
 
@@ -449,7 +455,28 @@ and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). 
    Newton iterations), saving only the vectors that the record needs (1.5%), and the harness's step
    clock made digital (a fifth fewer timepoints but no less time, and the searches fell out of
    step). Device loading is 84% of a run's time (ngspice's own statistics), so only fewer device
-   instances or fewer simulated cycles shorten the benches.
+   instances or fewer simulated cycles shorten the benches. The CI run of 2026-12-26, 21:38 UTC
+   (commit 86f3792, 20 minutes) took 7,242 s of CPU (user 7,157 s, sys 85 s), 42 s over the budget.
+4. xtrtol 7 in place of 5 ran cal at tt 10% and thr 7% faster (bench runs of 2026-12-26, 22:05 UTC)
+   but was dropped: in make drift with it, seed 10 at -20 C stopped twice with "timestep too small"
+   (3e-22 s at 2.7 ns), the collapse that minbreak had cured at xtrtol 5, and thr at ss_hot and 200 mV
+   read 3.12 mV against 2.57 mV (make thr-corners, 22:18 UTC). Taken instead, neither moving a
+   sign-off figure beyond its fifth digit: cal's residual searches by 6 bits (+-2.5 mV by 0.08 mV,
+   still beyond the 2 mV row; a residual past the window reads as its edge and fails; cal at tt,
+   seed 1 read 1.07649 mV against 1.07644 mV; in make drift, whose dac steps by 0.16 mV, one
+   reading moved by one step and one run stopped, see the timestep note), and one OpenBLAS thread for the project's Python, whose numpy otherwise started a
+   thread a core in each of the eighty-odd measurement scripts (0.6 s of CPU against 0.08 s for the
+   import alone). Shortening the untrimmed search as well was dropped: it moves calibration two
+   cycles earlier against the bench's noise, which drew another code (cal at tt, seed 1: code 32
+   against 30). The CI run of 2026-12-26, 22:44 UTC (commit bb694c1, 21 minutes, the same figures
+   row for row) then took 7,549 s of CPU (user 7,459 s, sys 90 s): its cal runs took 48 to 66 s
+   against 47 to 73 s an hour before, but its pam4 runs 266 to 279 s against 213 to 235 s, so the
+   machine's speed moved by more than the cuts gave. Open: at this machine's speed a CI run needs
+   some 7,200 to 7,600 s, and holding the budget at its slow hours needs about a sixth less. What
+   is left is structural: fewer device instances in the extracted core (bit 5 of each trim array is
+   still eight fingers and bit 4 four, the input pairs six fingers each, with their eight end
+   dummies on the inputs), which would need the core drawn again and signed off, or fewer
+   simulated cycles in thr and cal, whose searches are at the resolution their rows need.
 
 ## Power: 2.03 mW at tt when every comparator toggles
 
