@@ -127,6 +127,9 @@ build/rtl/trim_harness.vvp build/rtl/tcq_harness.vvp: build/rtl/%.vvp: benches/%
 # to every run, for example SETTINGS=core=spice/core.spice for the schematic core.
 SLOW_COLD := process=ss vdd=1.08 temp=-20 res=wcs cap=wcs hbt=wcs
 FAST_HOT := process=ff vdd=1.32 temp=100 res=bcs cap=bcs hbt=bcs
+SLOW_HOT := process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs
+# the sign-off configuration's four corners, a name and the run settings each
+SIGNOFF_CORNERS := "tt process=tt" "ss_cold $(SLOW_COLD)" "ss_hot $(SLOW_HOT)" "ff_hot $(FAST_HOT)"
 SEEDS := 1 2 3 4 5 6 7 8 9 10
 SETTINGS ?= core=build/extracted/core.spice
 JOBS ?= 3
@@ -156,8 +159,7 @@ crossings: netlists rtl build/extracted/core.spice
 # threshold error curve
 thr-corners: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
-	for corner in "tt process=tt" "ss_cold $(SLOW_COLD)" "ss_hot process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs" \
-	  "ff_hot $(FAST_HOT)"; do \
+	for corner in $(SIGNOFF_CORNERS); do \
 	  set -- $$corner; name=$$1; shift; \
 	  for vref in 50:0.05 100:0.1 200:0.2; do echo "thr_corner_$${name}_$${vref%:*}mv thr vref=$${vref#*:} $$* $(SETTINGS)"; done; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
@@ -185,8 +187,7 @@ drift: netlists rtl build/extracted/core.spice
 # over the ten seeds
 cm-shift: netlists rtl build/extracted/core.spice
 	@mkdir -p doc/runs
-	for corner in "tt process=tt" "ss_cold $(SLOW_COLD)" "ss_hot process=ss vdd=1.08 temp=100 res=wcs cap=wcs hbt=wcs" \
-	  "ff_hot $(FAST_HOT)"; do \
+	for corner in $(SIGNOFF_CORNERS); do \
 	  set -- $$corner; name=$$1; shift; \
 	  for seed in $(SEEDS); do echo "cm_shift_$${name}_$$seed cal common=1 $$* seed=$$seed $(SETTINGS)"; done; \
 	done | sed 's/ *$$//' | xargs -P $(JOBS) -L 1 benches/recorded.sh >/dev/null
