@@ -536,5 +536,9 @@ cm-shift, the CI run of 2026-12-26, 21:38 UTC (commit 86f3792, 20 minutes) took 
 fault 61 s, trim 127 s, kick 67 s, the core's runs 53 s, noise 16 s, pytest 72 s. With cal's residual
 searches by 6 bits and one OpenBLAS thread, the CI run of 2026-12-26, 22:44 UTC (commit bb694c1, 21
 minutes) took 7,549 s (user 7,459 s, sys 90 s), with pam4 now 4 x 266 to 279 s (1,099 s): the
-machine was slower again, and the budget stays open (signoff/pending, ci_cpu_time; design failures,
-"CI: the sum of run times over the budget in the machine's slow hours").
+machine was slower again. The final CI run of 2026-12-26, 23:27 UTC (commit 53eb9bf, which changed
+only the Makefile's corner list and a printout; 20 minutes, the same table row for row) took 7,331 s
+(user 7,245 s, sys 86 s): cal 40 x 45 to 66 s (2,255 s), thr 12 x 211 to 243 s (2,732 s), pam4 4 x
+248 to 280 s (1,062 s), pytest 66 s. The budget of 7,200 s is missed by 131 s and stays open
+(signoff/pending, ci_cpu_time; design failures, "CI: the sum of run times over the budget in the
+machine's slow hours").

@@ -112,9 +112,9 @@ xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenRO
 with venv, and `signoff`, the sign-off command that this project needs and does not contain
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
-system packages that are missing and runs `make test`: about 20 minutes on eight cores, and 7,242 s
-and 7,549 s of CPU in the CI runs of 2026-12-26 at 21:38 and 22:44 UTC, over the project's budget of
-7,200 s (signoff/pending, ci_cpu_time).
+system packages that are missing and runs `make test`: about 20 minutes on eight cores, and 7,242 s,
+7,549 s and 7,331 s of CPU in the CI runs of 2026-12-26 at 21:38, 22:44 and 23:27 UTC, over the
+project's budget of 7,200 s (signoff/pending, ci_cpu_time).
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another

@@ -471,7 +471,8 @@ and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). 
    against 30). The CI run of 2026-12-26, 22:44 UTC (commit bb694c1, 21 minutes, the same figures
    row for row) then took 7,549 s of CPU (user 7,459 s, sys 90 s): its cal runs took 48 to 66 s
    against 47 to 73 s an hour before, but its pam4 runs 266 to 279 s against 213 to 235 s, so the
-   machine's speed moved by more than the cuts gave. Open: at this machine's speed a CI run needs
+   machine's speed moved by more than the cuts gave. The final CI run of 23:27 UTC (commit 53eb9bf)
+   took 7,331 s (user 7,245 s, sys 86 s). Open: at this machine's speed a CI run needs
    some 7,200 to 7,600 s, and holding the budget at its slow hours needs about a sixth less. What
    is left is structural: fewer device instances in the extracted core (bit 5 of each trim array is
    still eight fingers and bit 4 four, the input pairs six fingers each, with their eight end
