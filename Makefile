@@ -111,13 +111,13 @@ rules: build/layout/core.gds | $(VENV_READY)
 	    echo "layout/rules/$$script.py: a count is not 0"; exit 1; fi; \
 	done
 
-# harnesses with a bench search include benches/search.sv; the trim and tcq harnesses hold no logic
+# harnesses with a bench search include benches/search.sv; the trim, tcq and model harnesses hold no logic
 SEARCHING := cal thr residuals
 $(SEARCHING:%=build/rtl/%_harness.vvp): build/rtl/%.vvp: benches/%.sv benches/search.sv rtl/slicer_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -grelative-include -o $@ rtl/slicer_ctrl.sv $<
 
-build/rtl/trim_harness.vvp build/rtl/tcq_harness.vvp: build/rtl/%.vvp: benches/%.sv benches/search.sv
+build/rtl/trim_harness.vvp build/rtl/tcq_harness.vvp build/rtl/model_harness.vvp: build/rtl/%.vvp: benches/%.sv benches/search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -grelative-include -o $@ $<
 

@@ -1,35 +1,48 @@
-model_slicer: the three slices on the ladder at the model's codes, each searched at its threshold
+model_slicer: the whole slicer at the model's codes, every threshold searched after a 0 and after a 1
 .param vdd=1.2 vcm=0.75 vref=0.1
-.param per=1n tedge=0.5n tw=210p s0=12m steps=8
+.param per=1n tedge=0.5n
+.param lsb=0.1875m
 .param code2=32 code1=32 code0=32 guess2=0 guess1=0 guess0=0 ratio=0.6667
 .include ../spice/slice.spice
+.include ../spice/slicer.spice
 
-* supply, clock and the search window (0.7 to 0.92 of each period, after D has settled)
+* supply and clock
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
 rclk clks clk 50
-vwin win 0 pulse(0 1 {tedge+0.7*per} 10p 10p 200p {per})
+* the harness's step clock, falling 0.4 period after each rising edge
+vstep step 0 pulse({vdd} 0 {tedge+0.4*per} 50p 50p {per/2-50p} {per})
 
-* bench search: the input moves by s0/2^n against decision n, so after the last step it sits
-* within s0/2^(steps-1) of the threshold; each slice has its own input, through 50 ohm each side
-.subckt search d inp inn win guess=0
-cacc acc 0 1p
-racc acc 0 1e15
-bstep 0 acc i={1p*s0/tw}*pow(0.5, (time-tedge-0.7*per)/per)*(1-2*v(d)/vdd)*v(win)
-binp inps 0 v={vcm}+0.5*({guess}+v(acc))
-binn inns 0 v={vcm}-0.5*({guess}+v(acc))
-rinp inps inp 50
-rinn inns inn 50
-.ends
-
-* reference through 50 ohm each side, as the slicer's bench drives it
+* reference through 50 ohm each side, as the slicer's benches drive it
 vrefp refps 0 {vcm+vref/2}
 vrefn refns 0 {vcm-vref/2}
 rrefp refps refp 50
 rrefn refns refn 50
-xladder refp refn t5 t3 t1 0 ladder
 
-* codes from the model's search, H high, CAL low
+* bench dac: a 6-bit trial code by lsb about the model's threshold of the comparator that the symbol
+* names (window +-6 mV), or with symbol 7 the conditioning level -vref (code 0) or +vref (the top
+* code); it moves 200 ps after the step clock falls
+bupper upper 0 v=(1-v(p2)/{vdd})*(v(p1)+v(p0)-2*v(p1)*v(p0)/{vdd})/{vdd}
+bmiddle middle 0 v=((1-v(p2)/{vdd})*v(p1)*v(p0)/{vdd} + v(p2)*(1-v(p1)/{vdd})*(1-v(p0)/{vdd}))/{vdd}
+blower lower 0 v=v(p2)*(v(p1)+v(p0)-2*v(p1)*v(p0)/{vdd})/{vdd}/{vdd}
+bfar far 0 v=v(p2)*v(p1)*v(p0)/{vdd}/{vdd}/{vdd}
+bphase phase 0 v=(4*v(p2)+2*v(p1)+v(p0))/{vdd}
+bdac vd 0 v=v(far)*(2*v(a5)/{vdd}-1)*{vref} + v(upper)*{guess2} + v(middle)*{guess1} + v(lower)*{guess0}
++ + (v(upper)+v(middle)+v(lower))*{lsb}*((32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/{vdd}-32)
+binp inps 0 v={vcm}+0.5*v(vd)
+binn inns 0 v={vcm}-0.5*v(vd)
+rinp inps inp 50
+rinn inns inn 50
+
+* the searches in Icarus, with the kit flip-flop's delays
+aadc [clk step d2 d1 d0] [clk_d step_d d2_d d1_d d0_d] tolog
+aharness [clk_d step_d d2_d d1_d d0_d] [a5_d a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] harness
+adac [a5_d a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] [a5 a4 a3 a2 a1 a0 p2 p1 p0] toana
+.model tolog adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model toana dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+.model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/model_harness.vvp"] delay=200p
+
+* codes from the model's search, H high and CAL low, through 1k as from the logic's flip-flops
 vhigh highs 0 {vdd}
 rhigh highs high 1k
 rlow 0 low 1k
@@ -52,56 +65,47 @@ vc0_2 c0_2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
 vc0_1 c0_1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
 vc0_0 c0_0 0 {vdd*(code0-2*floor(code0/2))}
 
-* the slicer's three slices on the taps, each on its own searched input
-xi2 d2 inp2 inn2 win search guess={guess2}
-xs2 vdd 0 clk inp2 inn2 t5 t1 t3 t3 low c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 high d2 db2 slice
-xi1 d1 inp1 inn1 win search guess={guess1}
-xs1 vdd 0 clk inp1 inn1 t3 t3 t3 t3 low c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 high d1 db1 slice
-xi0 d0 inp0 inn0 win search guess={guess0}
-xs0 vdd 0 clk inp0 inn0 t1 t5 t3 t3 low c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 high d0 db0 slice
+xs vdd 0 clk inp inn refp refn low high c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 d2 d1 d0 slicer
 
-* the searches' reach: one that always reads 0 moves by the whole sum of its steps
-vzero zero 0 0
-xreach zero reachp reachn win search guess=0
-
-* D and DB: a kit flip-flop's D pin (dpin) and 16 fF of route each, as in the slicer
+* each D: a kit flip-flop's D pin (dpin) and 16 fF of route; slicer loads each DB alike
 vddl vddl 0 {vdd}
-xld2 d2 vddl 0 dpin
-xlb2 db2 vddl 0 dpin
-cd2 d2 0 16f
-cb2 db2 0 16f
-xld1 d1 vddl 0 dpin
-xlb1 db1 vddl 0 dpin
-cd1 d1 0 16f
-cb1 db1 0 16f
-xld0 d0 vddl 0 dpin
-xlb0 db0 vddl 0 dpin
-cd0 d0 0 16f
-cb0 db0 0 16f
+xload2 d2 vddl 0 dpin
+xload1 d1 vddl 0 dpin
+xload0 d0 vddl 0 dpin
+croute2 d2 0 16f
+croute1 d1 0 16f
+croute0 d0 0 16f
 
 * gates and caltg's filter nodes start where they settle: the signal gates on the common mode, the
-* reference gates and taps at half the block bench's tap ratio of vref about it. The decoupled taps
+* reference gates and taps at half the line block's tap ratio of vref about it. The decoupled taps
 * settle with a time constant of about 14 ns, so a start on the common mode would still move them
-* during the search.
+* during the searches.
 .param half_taps={ratio*vref/2}
-.ic v(t5)={vcm+half_taps} v(t3)={vcm} v(t1)={vcm-half_taps}
-.ic v(xs2.gp)={vcm} v(xs2.xmux.mux_gp)={vcm} v(xs2.gn)={vcm} v(xs2.xmux.mux_gn)={vcm}
-+ v(xs2.grp)={vcm+half_taps} v(xs2.xmux.mux_grp)={vcm+half_taps} v(xs2.grn)={vcm-half_taps} v(xs2.xmux.mux_grn)={vcm-half_taps}
-.ic v(xs1.gp)={vcm} v(xs1.xmux.mux_gp)={vcm} v(xs1.gn)={vcm} v(xs1.xmux.mux_gn)={vcm}
-+ v(xs1.grp)={vcm} v(xs1.xmux.mux_grp)={vcm} v(xs1.grn)={vcm} v(xs1.xmux.mux_grn)={vcm}
-.ic v(xs0.gp)={vcm} v(xs0.xmux.mux_gp)={vcm} v(xs0.gn)={vcm} v(xs0.xmux.mux_gn)={vcm}
-+ v(xs0.grp)={vcm-half_taps} v(xs0.xmux.mux_grp)={vcm-half_taps} v(xs0.grn)={vcm+half_taps} v(xs0.xmux.mux_grn)={vcm+half_taps}
-.ic v(d2)=0 v(db2)={vdd} v(d1)=0 v(db1)={vdd} v(d0)=0 v(db0)={vdd}
-* the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+(steps+0.25)*per}
+.ic v(xs.t5)={vcm+half_taps} v(xs.t3)={vcm} v(xs.t1)={vcm-half_taps}
+.ic v(xs.xs2.gp)={vcm} v(xs.xs2.xmux.mux_gp)={vcm} v(xs.xs2.gn)={vcm} v(xs.xs2.xmux.mux_gn)={vcm}
++ v(xs.xs2.grp)={vcm+half_taps} v(xs.xs2.xmux.mux_grp)={vcm+half_taps} v(xs.xs2.grn)={vcm-half_taps} v(xs.xs2.xmux.mux_grn)={vcm-half_taps}
++ v(xs.xs1.gp)={vcm} v(xs.xs1.xmux.mux_gp)={vcm} v(xs.xs1.gn)={vcm} v(xs.xs1.xmux.mux_gn)={vcm}
++ v(xs.xs1.grp)={vcm} v(xs.xs1.xmux.mux_grp)={vcm} v(xs.xs1.grn)={vcm} v(xs.xs1.xmux.mux_grn)={vcm}
++ v(xs.xs0.gp)={vcm} v(xs.xs0.xmux.mux_gp)={vcm} v(xs.xs0.gn)={vcm} v(xs.xs0.xmux.mux_gn)={vcm}
++ v(xs.xs0.grp)={vcm-half_taps} v(xs.xs0.xmux.mux_grp)={vcm-half_taps} v(xs.xs0.grn)={vcm+half_taps} v(xs.xs0.xmux.mux_grn)={vcm+half_taps}
+.ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
+* the last trial is at edge 52 and its decision is read before edge 53; the run ends a quarter period
+* after edge 54, off the clock's breakpoints (see thr.sp)
+.tran {per/4} {tedge+54.25*per}
 .control
+set wr_singlescale
+set wr_vecnames
 run
-let last = length(time)-1
-let slicer_reach_mv = (v(xreach.inps)[last]-v(xreach.inns)[last])*1e3
-let slicer_thr2_mv = (v(xi2.inps)[last]-v(xi2.inns)[last])*1e3
-let slicer_thr1_mv = (v(xi1.inps)[last]-v(xi1.inns)[last])*1e3
-let slicer_thr0_mv = (v(xi0.inps)[last]-v(xi0.inns)[last])*1e3
-let slicer_taps_mv = (v(t5)[last]-v(t1)[last])*1e3
-print slicer_thr2_mv slicer_thr1_mv slicer_thr0_mv slicer_taps_mv slicer_reach_mv
+let vdd = v(vdd)
+let clk = v(clk)
+let vin = v(inp)-v(inn)
+let source = v(vd)
+let d2 = v(d2)
+let d1 = v(d1)
+let d0 = v(d0)
+let phase = v(phase)
+let taps = v(xs.t5)-v(xs.t1)
+wrdata record.txt clk vin source d2 d1 d0 phase taps vdd
 .endc
 .end

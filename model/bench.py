@@ -1,5 +1,6 @@
-"""The model bench: block decks at the corner, the model built from them, and the slicer's three
-slices on their ladder at the codes that the model's search gives, against the model's thresholds."""
+"""The model bench: block decks at the corner, the model built from them, and the whole slicer (one
+line, one ladder, three slices) at the codes that the model's search gives, against the model's
+thresholds."""
 
 import json
 import os
@@ -8,14 +9,18 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
 
 import decks
+import model_slicer
 import slicer_model as model
+from record import MeasureError
 
 VREF_MV = 100.0
-# the transistors' searches: first step and steps; the deck prints their reach, about +-1.9 s0
-SLICER_S0_MV = 12.0
-SLICER_STEPS = 8
+# the slicer's searches: 6 bits by lsb about the model's thresholds, so trials reach +-31 lsb
+SLICER_LSB_MV = 0.1875
+SLICER_REACH_MV = 31 * SLICER_LSB_MV
+OUTPUTS = ("d0", "d1", "d2")
 
 
 def main():
@@ -46,16 +51,18 @@ def main():
     codes = [code for code, _ in searched]
     model_mv = model.thresholds(comparators, ladder, VREF_MV, codes)
 
-    # the transistors at the same codes
-    params = {"vref": VREF_MV * 1e-3, "s0": f"{SLICER_S0_MV}m", "steps": SLICER_STEPS, "ratio": f"{ladder.ratio:.6f}"}
+    # the whole slicer at the same codes, each threshold after a 0 and after a 1
+    params = {"vref": VREF_MV * 1e-3, "lsb": f"{SLICER_LSB_MV}m", "ratio": f"{ladder.ratio:.6f}"}
     for index in range(3):
         params[f"code{index}"] = codes[index]
         params[f"guess{index}"] = f"{model_mv[index] * 1e-3:.6g}"
-    slicer = decks.run("model_slicer.sp", folder / "slicer", params)
-    *transistors_mv, window = decks.need(slicer, ["slicer_thr0_mv", "slicer_thr1_mv", "slicer_thr2_mv", "slicer_reach_mv"],
-                                   "model_slicer.sp")
-    outside = [index for index in range(3) if abs(transistors_mv[index] - model_mv[index]) >= window - 0.05]
-    difference = model.worst_difference(model_mv, transistors_mv)
+    decks.run("model_slicer.sp", folder / "slicer", params)
+    found = model_slicer.measure(folder / "slicer" / "record.txt")
+    transistors_mv = [[found[f"{output}_after{history}_mv"] for history in (0, 1)] for output in OUTPUTS]
+    outside = [index for index in range(3)
+               if any(abs(value - model_mv[index]) >= SLICER_REACH_MV - 0.05 for value in transistors_mv[index])]
+    difference = model.worst_difference([model_mv[index] for index in range(3) for _ in (0, 1)],
+                                        [value for pair in transistors_mv for value in pair])
     seconds = time.monotonic() - started
 
     parameters = {
@@ -63,7 +70,7 @@ def main():
         "offset_mv": comparator.offset_mv, "gain": comparator.gain, "step_mv": comparator.step_mv,
         "half_mv": comparator.half_mv, "noise_mv": comparator.noise_mv, "tau_ps": comparator.tau_ps,
         "ladder_ratio": ladder.ratio, "codes": codes, "saturated": [flag for _, flag in searched],
-        "model_thresholds_mv": model_mv, "transistor_thresholds_mv": transistors_mv,
+        "model_thresholds_mv": model_mv, "transistor_thresholds_after0_after1_mv": transistors_mv,
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
@@ -73,11 +80,13 @@ def main():
     print(f"  input noise {comparator.noise_mv:.3f} mV rms (.noise estimate); regeneration tau {comparator.tau_ps:.1f} ps")
     print(f"  ladder ratio (T5 - T1) / vref {ladder.ratio:.5f}, under one clocked slice")
     print(f"model search (noise-free): codes {codes[2]} {codes[1]} {codes[0]} (upper, middle, lower)")
+    print("whole slicer at those codes, H high, vref 100 mV through 50 ohm, one line through 50 ohm:")
     for index in (2, 1, 0):
-        print(f"  comparator {index}: model {model_mv[index]:.3f} mV, transistors {transistors_mv[index]:.3f} mV, "
-              f"difference {model_mv[index] - transistors_mv[index]:+.3f} mV")
+        after0, after1 = transistors_mv[index]
+        print(f"  comparator {index}: model {model_mv[index]:.3f} mV, transistors {after0:.3f} mV after a 0 and "
+              f"{after1:.3f} mV after a 1, differences {model_mv[index] - after0:+.3f} and {model_mv[index] - after1:+.3f} mV")
     for index in outside:
-        print(f"  comparator {index}: the transistors' search ended at its reach (+-{window:.2f} mV about the model), "
+        print(f"  comparator {index}: a search ended at its reach (+-{SLICER_REACH_MV:.2f} mV about the model), "
               f"so the difference is at least the figure printed")
     print(f"bench time {seconds:.1f} s")
     print("worst |model - transistors| over the three comparators, mV:")
@@ -87,6 +96,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (decks.DeckError, ValueError, OSError, decks.subprocess.TimeoutExpired) as error:
+    except (decks.DeckError, MeasureError, ValueError, OSError, decks.subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

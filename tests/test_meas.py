@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import cal
+import model_slicer
 import pam4
 import record
 import residuals
@@ -168,6 +169,22 @@ def test_slicer_residuals_keep_each_comparator_and_take_the_worst(name, offsets)
     assert found["residual_mv"] == pytest.approx(1.7, abs=0.05)
 
 
+def test_model_slicer_keeps_each_comparator_and_history():
+    found = figures(model_slicer, "model_slicer_thresholds.txt")
+    expected = {"d2": (67.64, 66.25), "d1": (0.42, -0.31), "d0": (-67.45, -68.84)}
+    for output, pair in expected.items():
+        for history, value in enumerate(pair):
+            assert found[f"{output}_after{history}_mv"] == pytest.approx(value, abs=0.1), (output, history)
+
+
+def test_model_slicer_threshold_outside_the_window_reads_as_its_edge():
+    found = figures(model_slicer, "model_slicer_out_of_window.txt")
+    # the upper search runs about 66.3 mV and reaches 31 steps of 0.1875 mV
+    assert found["d2_after0_mv"] == pytest.approx(66.3 + 31 * 0.1875, abs=1e-6)
+    assert found["d2_after1_mv"] == pytest.approx(66.3 + 31 * 0.1875, abs=1e-6)
+    assert found["d0_after1_mv"] == pytest.approx(-66.9, abs=0.1)
+
+
 # power over each pattern's whole cycles: the records draw 4 times the alternating power in the
 # stretch's first cycle and after it, so a window one cycle off misses by more than 1%
 @pytest.mark.parametrize("name, errors, prbs, alternating, worse", [
@@ -219,7 +236,8 @@ def run_script(script, path):
     return subprocess.run([sys.executable, str(ROOT / "meas" / script), str(path)], capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("script", ["tcq.py", "trim.py", "cal.py", "thr.py", "pam4.py", "residuals.py"])
+@pytest.mark.parametrize("script", ["tcq.py", "trim.py", "cal.py", "thr.py", "pam4.py", "residuals.py",
+                                    "model_slicer.py"])
 def test_missing_record_fails(script, tmp_path):
     done = run_script(script, tmp_path / "absent.txt")
     assert done.returncode != 0 and "error:" in done.stderr and " = " not in done.stdout
@@ -227,7 +245,8 @@ def test_missing_record_fails(script, tmp_path):
 
 @pytest.mark.parametrize("script, name", [("tcq.py", "tcq_rise_slower.txt"), ("cal.py", "cal_after0_worse.txt"),
                                           ("pam4.py", "pam4_clean.txt"), ("thr.py", "thr_upper_worse.txt"),
-                                          ("trim.py", "trim_offsets.txt")])
+                                          ("trim.py", "trim_offsets.txt"),
+                                          ("model_slicer.py", "model_slicer_thresholds.txt")])
 def test_garbled_record_fails(script, name, tmp_path):
     lines = (CASES / name).read_text().split("\n")
     lines[40] = lines[40][:15] + " x?" + lines[40][18:]
