@@ -4,9 +4,9 @@
 // ngspice's d_cosim takes one input and one output vector, each listed MSB first
 module model_harness (
   input  logic [4:0] in,   // clk, step, d[2:0]
-  output logic [8:0] out   // dac[5:0], symbol[2:0]
+  output logic [7:0] out   // dac[4:0], symbol[2:0]
 );
-  localparam int BITS = 6;
+  localparam int BITS = 5;
   localparam int START = 4;
   localparam int BLOCK = 8;
 

@@ -19,16 +19,16 @@ vrefn refns 0 {vcm-vref/2}
 rrefp refps refp 50
 rrefn refns refn 50
 
-* bench dac: a 6-bit trial code by lsb about the model's threshold of the comparator that the symbol
-* names (window +-6 mV), or with symbol 7 the conditioning level -vref (code 0) or +vref (the top
+* bench dac: a 5-bit trial code by lsb about the model's threshold of the comparator that the symbol
+* names (window +-3 mV, twice the specification's allowance), or with symbol 7 the conditioning level -vref (code 0) or +vref (the top
 * code); it moves 200 ps after the step clock falls
 bupper upper 0 v=(1-v(p2)/{vdd})*(v(p1)+v(p0)-2*v(p1)*v(p0)/{vdd})/{vdd}
 bmiddle middle 0 v=((1-v(p2)/{vdd})*v(p1)*v(p0)/{vdd} + v(p2)*(1-v(p1)/{vdd})*(1-v(p0)/{vdd}))/{vdd}
 blower lower 0 v=v(p2)*(v(p1)+v(p0)-2*v(p1)*v(p0)/{vdd})/{vdd}/{vdd}
 bfar far 0 v=v(p2)*v(p1)*v(p0)/{vdd}/{vdd}/{vdd}
 bphase phase 0 v=(4*v(p2)+2*v(p1)+v(p0))/{vdd}
-bdac vd 0 v=v(far)*(2*v(a5)/{vdd}-1)*{vref} + v(upper)*{guess2} + v(middle)*{guess1} + v(lower)*{guess0}
-+ + (v(upper)+v(middle)+v(lower))*{lsb}*((32*v(a5)+16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/{vdd}-32)
+bdac vd 0 v=v(far)*(2*v(a4)/{vdd}-1)*{vref} + v(upper)*{guess2} + v(middle)*{guess1} + v(lower)*{guess0}
++ + (v(upper)+v(middle)+v(lower))*{lsb}*((16*v(a4)+8*v(a3)+4*v(a2)+2*v(a1)+v(a0))/{vdd}-16)
 binp inps 0 v={vcm}+0.5*v(vd)
 binn inns 0 v={vcm}-0.5*v(vd)
 rinp inps inp 50
@@ -36,8 +36,8 @@ rinn inns inn 50
 
 * the searches in Icarus, with the kit flip-flop's delays
 aadc [clk step d2 d1 d0] [clk_d step_d d2_d d1_d d0_d] tolog
-aharness [clk_d step_d d2_d d1_d d0_d] [a5_d a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] harness
-adac [a5_d a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] [a5 a4 a3 a2 a1 a0 p2 p1 p0] toana
+aharness [clk_d step_d d2_d d1_d d0_d] [a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] harness
+adac [a4_d a3_d a2_d a1_d a0_d p2_d p1_d p0_d] [a4 a3 a2 a1 a0 p2 p1 p0] toana
 .model tolog adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model toana dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
 .model harness d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/model_harness.vvp"] delay=200p
@@ -90,9 +90,9 @@ croute0 d0 0 16f
 + v(xs.xs0.gp)={vcm} v(xs.xs0.xmux.mux_gp)={vcm} v(xs.xs0.gn)={vcm} v(xs.xs0.xmux.mux_gn)={vcm}
 + v(xs.xs0.grp)={vcm-half_taps} v(xs.xs0.xmux.mux_grp)={vcm-half_taps} v(xs.xs0.grn)={vcm+half_taps} v(xs.xs0.xmux.mux_grn)={vcm+half_taps}
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
-* the last trial is at edge 52 and its decision is read before edge 53; the run ends a quarter period
-* after edge 54, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+54.25*per}
+* the last trial is at edge 44 and its decision is read before edge 45; the run ends a quarter period
+* after edge 46, off the clock's breakpoints (see thr.sp)
+.tran {per/4} {tedge+46.25*per}
 .control
 set wr_singlescale
 set wr_vecnames

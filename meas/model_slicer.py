@@ -6,7 +6,7 @@ import numpy as np
 
 from record import at, decisions, main, read, search, sweep
 
-BITS = 6
+BITS = 5
 OUTPUTS = ("d2", "d1", "d0")
 
 

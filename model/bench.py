@@ -17,9 +17,9 @@ import slicer_model as model
 from record import MeasureError
 
 VREF_MV = 100.0
-# the slicer's searches: 6 bits by lsb about the model's thresholds, so trials reach +-31 lsb
+# the slicer's searches: 5 bits by lsb about the model's thresholds, so trials reach +-15 lsb
 SLICER_LSB_MV = 0.1875
-SLICER_REACH_MV = 31 * SLICER_LSB_MV
+SLICER_REACH_MV = 15 * SLICER_LSB_MV
 OUTPUTS = ("d0", "d1", "d2")
 
 
@@ -44,12 +44,27 @@ def main():
     regen = decks.run("model_regen.sp", folder / "regen", {"offset": f"{offset_mv * 1e-3:.6g}"})
     small_ps, large_ps = decks.need(regen, ["regen_delay_small_ps", "regen_delay_large_ps"], "model_regen.sp")
 
-    # the model
     comparator, ladder = model.from_blocks(blocks, noise_mv, model.tau_from_delays(small_ps, large_ps))
+
+    # the line block, searched about the thresholds that the comparator has on a line of its own
+    own_mv = {side: comparator.threshold(ladder.reference_mv(index, VREF_MV), model.MID_CODE, 0)
+              for side, index in (("upper", 2), ("lower", 0))}
+    line_figures = decks.run("model_line.sp", folder / "line", {
+        "vref": VREF_MV * 1e-3, "ratio": f"{ladder.ratio:.6f}",
+        "guessu": f"{own_mv['upper'] * 1e-3:.6g}", "guessl": f"{own_mv['lower'] * 1e-3:.6g}"})
+    decks.need(line_figures, ["line_thr_upper_mv", "line_thr_lower_mv", "line_taps_upper_mv", "line_taps_lower_mv",
+                              "line_reach_mv"], "model_line.sp")
+    for side, guess in own_mv.items():
+        if abs(line_figures[f"line_thr_{side}_mv"] - guess) >= line_figures["line_reach_mv"] - 0.05:
+            raise decks.DeckError(f"model_line.sp: the {side} threshold ended at the edge of its search, "
+                                  f"{line_figures[f'line_thr_{side}_mv']:.2f} mV")
+    line = model.line_from_block(line_figures, comparator)
+
+    # the model
     comparators = [comparator] * 3
     searched = model.calibrate(comparators)
     codes = [code for code, _ in searched]
-    model_mv = model.thresholds(comparators, ladder, VREF_MV, codes)
+    model_mv = model.thresholds(comparators, ladder, VREF_MV, codes, line)
 
     # the whole slicer at the same codes, each threshold after a 0 and after a 1
     params = {"vref": VREF_MV * 1e-3, "lsb": f"{SLICER_LSB_MV}m", "ratio": f"{ladder.ratio:.6f}"}
@@ -69,7 +84,7 @@ def main():
         "corner": os.environ.get("SIGNOFF_CORNER"), "vref_mv": VREF_MV,
         "offset_mv": comparator.offset_mv, "gain": comparator.gain, "step_mv": comparator.step_mv,
         "half_mv": comparator.half_mv, "noise_mv": comparator.noise_mv, "tau_ps": comparator.tau_ps,
-        "ladder_ratio": ladder.ratio, "codes": codes, "saturated": [flag for _, flag in searched],
+        "ladder_ratio": ladder.ratio, "line_pull": line.pull, "codes": codes, "saturated": [flag for _, flag in searched],
         "model_thresholds_mv": model_mv, "transistor_thresholds_after0_after1_mv": transistors_mv,
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -79,6 +94,9 @@ def main():
     print(f"  trim step {comparator.step_mv:.4f} mV, reach {comparator.reach_mv():.2f} mV, half-step unit {comparator.half_mv:.3f} mV")
     print(f"  input noise {comparator.noise_mv:.3f} mV rms (.noise estimate); regeneration tau {comparator.tau_ps:.1f} ps")
     print(f"  ladder ratio (T5 - T1) / vref {ladder.ratio:.5f}, under one clocked slice")
+    print(f"  line pull {line.pull:.5f} of each other comparator's distance, from outer thresholds "
+          f"{line_figures['line_thr_upper_mv']:.3f} and {line_figures['line_thr_lower_mv']:.3f} mV with three slices on "
+          f"one line (own-line {own_mv['upper']:.3f} and {own_mv['lower']:.3f} mV)")
     print(f"model search (noise-free): codes {codes[2]} {codes[1]} {codes[0]} (upper, middle, lower)")
     print("whole slicer at those codes, H high, vref 100 mV through 50 ohm, one line through 50 ohm:")
     for index in (2, 1, 0):

@@ -27,20 +27,21 @@ SEED = 1
 
 def load(path):
     data = json.loads(Path(path).read_text())
-    names = ["corner", "offset_mv", "gain", "step_mv", "half_mv", "noise_mv", "tau_ps", "ladder_ratio", "codes"]
+    names = ["corner", "offset_mv", "gain", "step_mv", "half_mv", "noise_mv", "tau_ps", "ladder_ratio", "line_pull",
+             "codes"]
     missing = [name for name in names if name not in data]
     if missing:
         raise ValueError(f"{path}: no " + ", ".join(missing))
     comparator = model.Comparator(data["offset_mv"], data["gain"], data["step_mv"], data["half_mv"],
                                   data["noise_mv"], data["tau_ps"])
-    return data["corner"], comparator, model.Ladder(data["ladder_ratio"]), data["codes"]
+    return data["corner"], comparator, model.Ladder(data["ladder_ratio"]), model.Line(data["line_pull"]), data["codes"]
 
 
 def residual_plot(corners, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     bins = np.linspace(-2.5, 2.5, 101)
     lines = []
-    for corner, comparator, _, _ in corners:
+    for corner, comparator, _, _, _ in corners:
         values, saturated = model.residuals(comparator, OFFSET_SIGMA_MV[corner], PARTS, SEED)
         axes.hist(values, bins=bins, histtype="step", label=f"{corner}")
         lines.append(f"{corner}: sigma {np.std(values):.3f} mV, worst {np.max(np.abs(values)):.2f} mV, "
@@ -61,11 +62,11 @@ def ser_plot(corners, out):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     amplitudes = np.linspace(1.0, 30.0, 117)
     lines = []
-    for corner, comparator, ladder, codes in corners:
+    for corner, comparator, ladder, line, codes in corners:
         ratios = []
         for amplitude in amplitudes:
             # the reference follows the eye: vref is the outer level
-            thresholds = model.thresholds([comparator] * 3, ladder, amplitude, codes)
+            thresholds = model.thresholds([comparator] * 3, ladder, amplitude, codes, line)
             ratios.append(model.symbol_error_ratio(thresholds, amplitude, comparator.noise_mv))
         ratios = np.maximum(np.array(ratios), 1e-30)
         axes.semilogy(amplitudes, ratios, label=corner)

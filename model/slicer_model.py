@@ -7,6 +7,13 @@ Every voltage is in mV, input-referred and differential. Comparator k decides D 
 
 with n the input-referred noise (Gaussian, sigma noise_k) and vr_k = V(RFP) - V(RFN) from the ladder,
 +ratio * vref for the upper comparator, 0 for the middle one and -ratio * vref for the lower one.
+
+The three comparators share one line behind the source's 50 ohm. Each pulls the line toward its own
+threshold, by pull times the line's distance from it, so that comparator k decides at the source at
+
+    Theta_k = theta_k + pull * sum over j != k of (theta_k - theta_j)
+
+which moves the outer thresholds outward and leaves the middle one where it is.
 """
 
 from dataclasses import dataclass, replace
@@ -45,6 +52,14 @@ class Ladder:
         return SIGNS[index] * self.ratio * vref_mv
 
 
+@dataclass(frozen=True)
+class Line:
+    pull: float
+
+    def at_source(self, own_mv):
+        return [theta + self.pull * sum(theta - other for other in own_mv) for theta in own_mv]
+
+
 def phi(x):
     return 0.5 * (1.0 + erf(x / sqrt(2.0)))
 
@@ -80,10 +95,12 @@ def calibrate(comparators, rng=None):
     return [search(comparator, rng) for comparator in comparators]
 
 
-def thresholds(comparators, ladder, vref_mv, codes):
-    """Thresholds in use after calibration (H high), index 0 the lower comparator."""
-    return [comparator.threshold(ladder.reference_mv(index, vref_mv), code, 1)
-            for index, (comparator, code) in enumerate(zip(comparators, codes))]
+def thresholds(comparators, ladder, vref_mv, codes, line=Line(0.0)):
+    """Thresholds in use after calibration (H high) at the source of the shared line, index 0 the lower
+    comparator."""
+    own = [comparator.threshold(ladder.reference_mv(index, vref_mv), code, 1)
+           for index, (comparator, code) in enumerate(zip(comparators, codes))]
+    return line.at_source(own)
 
 
 def worst_difference(model_mv, transistors_mv):
@@ -112,6 +129,18 @@ def from_blocks(blocks, noise_mv, tau_ps):
     step = (offset - blocks["blocks_thr_code0_mv"]) / MID_CODE
     half = blocks["blocks_thr_half_mv"] - offset
     return Comparator(offset, gain, step, half, noise_mv, tau_ps), Ladder(0.5 * taps / vref)
+
+
+def line_from_block(line, comparator):
+    """The line's pull from the line block: two whole slicers at code 32 with H low, one searched at its
+    upper threshold and one at its lower, each on a line and a ladder of its own. Each slicer's own
+    thresholds are offset and offset +- gain * taps, so the outer ones sum to 3 * gain * taps away from
+    the other two; the pull is what moves them further apart than 2 * gain * taps."""
+    taps = line["line_taps_upper_mv"] + line["line_taps_lower_mv"]
+    if not taps > 0 or not comparator.gain > 0:
+        raise ValueError(f"line block taps {taps / 2} mV, gain {comparator.gain}")
+    spread = line["line_thr_upper_mv"] - line["line_thr_lower_mv"]
+    return Line((spread - comparator.gain * taps) / (3 * comparator.gain * taps))
 
 
 # records too long for the bench

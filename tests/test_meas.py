@@ -179,9 +179,9 @@ def test_model_slicer_keeps_each_comparator_and_history():
 
 def test_model_slicer_threshold_outside_the_window_reads_as_its_edge():
     found = figures(model_slicer, "model_slicer_out_of_window.txt")
-    # the upper search runs about 66.3 mV and reaches 31 steps of 0.1875 mV
-    assert found["d2_after0_mv"] == pytest.approx(66.3 + 31 * 0.1875, abs=1e-6)
-    assert found["d2_after1_mv"] == pytest.approx(66.3 + 31 * 0.1875, abs=1e-6)
+    # the upper search runs about 66.3 mV and reaches 15 steps of 0.1875 mV
+    assert found["d2_after0_mv"] == pytest.approx(66.3 + 15 * 0.1875, abs=1e-6)
+    assert found["d2_after1_mv"] == pytest.approx(66.3 + 15 * 0.1875, abs=1e-6)
     assert found["d0_after1_mv"] == pytest.approx(-66.9, abs=0.1)
 
 

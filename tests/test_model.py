@@ -46,6 +46,39 @@ def test_gain_mismatch_moves_the_outer_thresholds_by_its_share():
     assert middle == pytest.approx(0.5, abs=1e-9)
 
 
+def line_block(offset, gain, taps, pull):
+    return {"line_thr_upper_mv": offset + gain * taps * (1 + 3 * pull),
+            "line_thr_lower_mv": offset - gain * taps * (1 + 3 * pull),
+            "line_taps_upper_mv": taps, "line_taps_lower_mv": taps}
+
+
+@pytest.mark.parametrize("offset, pull", [(2.0, 0.0125), (-2.0, 0.0125), (1.0, -0.004)])
+def test_line_pull_from_the_line_block_whatever_the_offset(offset, pull):
+    found = model.line_from_block(line_block(offset, 0.97, 66.3, pull), comparator(offset, gain=0.97))
+    assert found.pull == pytest.approx(pull, abs=1e-12)
+
+
+def test_line_pull_moves_the_outer_thresholds_outward_and_leaves_the_middle():
+    # own thresholds -66, 0 and 66 mV: each outer one is 66 + 132 mV from the other two
+    ladder = model.Ladder(0.66)
+    lower, middle, upper = model.thresholds([comparator(-0.5)] * 3, ladder, 100.0, [32] * 3, model.Line(0.01))
+    assert upper == pytest.approx(66.0 + 0.01 * 198.0, abs=1e-9)
+    assert lower == pytest.approx(-66.0 - 0.01 * 198.0, abs=1e-9)
+    assert middle == pytest.approx(0.0, abs=1e-9)
+    alone = model.thresholds([comparator(-0.5)] * 3, ladder, 100.0, [32] * 3)
+    assert alone == pytest.approx([-66.0, 0.0, 66.0], abs=1e-9)
+
+
+def test_line_pull_moves_an_offset_middle_comparator_away_from_the_others():
+    own = [-66.0, 2.0, 66.0]
+    assert model.Line(0.01).at_source(own)[1] == pytest.approx(2.0 + 0.01 * (68.0 - 64.0), abs=1e-12)
+
+
+def test_a_line_block_without_taps_fails():
+    with pytest.raises(ValueError):
+        model.line_from_block(line_block(0.0, 0.97, 0.0, 0.01), comparator(gain=0.97))
+
+
 def test_trim_step_comes_from_code_zero_and_the_offset():
     found, ladder = model.from_blocks(blocks(67.7, -65.7, -24.6), 0.6, 20.0)
     assert found.offset_mv == pytest.approx(1.0)

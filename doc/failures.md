@@ -625,3 +625,27 @@ the stretch row clk_to_q_2ghz reads the half period; ff_hot gives 186 ps (signof
 ss_cold and 404 ps at ss_hot at 1 GHz (signoff run of 2026-12-26, 19:20 UTC). Not fixed: the stretch
 row stays on the pending list.
 
+
+## Model: its outer thresholds sat 2.1 to 3.3 mV inside the slicer's
+
+The model bench compared the model with three slices that each had their own searched input and
+their own 50-ohm pair, the arrangement from which model_blocks gives the model its parameters, so
+the two agreed (0.33 mV). In the slicer the three slices share INP and INN behind one 50-ohm source
+on each pin. Compared with that slicer at the model's codes, each threshold searched after a 0 and
+after a 1, the model missed model_threshold at every corner: 2.82 mV at tt, 2.75 at ss_cold, 3.28
+at ss_hot and 2.86 at ff_hot (limit 1.5; signoff sim of the bench model, 2026-12-27). At tt the model
+gave 64.52 and -65.10 mV where the slicer read 66.88/67.34 and -67.78/-67.30 mV, and the middle
+threshold agreed within 0.33 mV.
+
+Cause. Each slice pulls the shared line toward its own threshold, more the further the line is from
+it, so at an outer threshold the other two slices hold the line back and the source has to go
+further out. The model had no such term, and neither had the deck it was compared with.
+
+Fix. The model now carries a line pull: comparator k decides at the source at its own threshold plus
+pull times the sum of its distances to the other two. The pull comes from a block deck of its own,
+benches/model_line.sp: two whole slicers at code 32 with H low, each on a line and a ladder of its
+own, searched at the upper and at the lower threshold. It read 0.0099 to 0.0132 over the corners,
+about 2.4 mV at each outer threshold at 100 mV, and the model then agreed within 0.56 mV at tt, 0.45
+at ss_cold, 1.30 at ss_hot and 0.80 at ff_hot (the same runs with the pull, 2026-12-27). At ss_hot
+the slicer's thresholds after a 0 and after a 1 lie about 1.1 mV apart and the model, which has no
+memory of the last decision, sits at the after-0 side: that is the 1.30 mV.
