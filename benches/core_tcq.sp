@@ -1,7 +1,7 @@
 core_tcq: clock edge at the core's CK to D, 5 mV past its own thresholds, each decision after an opposite one
 .param vdd=1.2 fclk=1e9 vcm=0.75 overdrive=5m
 .param per={1/fclk} tedge=0.5n
-.param lsb=0.08m far=60m
+.param lsb=0.08m far=60m tmax=5p
 * the harness's two searches (10 bits each, every trial after a conditioning symbol) end by edge 42,
 * and the last decision is taken at edge 43; the timed decisions start at edge 45
 .param tfast={tedge+45n}
@@ -72,8 +72,11 @@ xloadbp dbout db vddl vddl sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 crouteb db 0 16f
 
 .ic v(d)=0 v(db)={vdd}
-* ten timed edges; the run ends a quarter period after the last edge, which only closes the one before
-.tran {per/4} {tfast+10.25*per}
+* ten timed edges; the run ends a quarter period after the last edge, which only closes the one before.
+* ngspice's own step control takes 40 to 50 ps while the latch regenerates, and gear then overstates
+* the growth of the regenerating pair: clock to D in the slice read 33 ps early at ss_cold. The step is held to
+* tmax; at half of it the figure moves by less than 1 ps
+.tran {per/4} {tfast+10.25*per} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 kick: kickback of the three comparators at the slicer's input, behind a 50-ohm source, at the top PAM4 level
 .param vdd=1.2 vcm=0.75 vref=0.1 level=100m
-.param per=1n tedge=0.5n
+.param per=1n tedge=0.5n tmax=5p
 .include ../spice/slice.spice
 .include ../spice/slicer.spice
 
@@ -49,7 +49,8 @@ croute0 d0 0 16f
 * the differential input as a node of its own, for .meas; it draws no current from the pins
 bdiff dif 0 v=v(inp)-v(inn)
 
-.tran {per/4} {tedge+12*per}
+* the kick is a waveform's peak: the step is held to tmax, as in tcq
+.tran {per/4} {tedge+12*per} 0 {tmax}
 .meas tran highest max v(dif) from={tedge+3*per} to={tedge+12*per}
 .meas tran lowest min v(dif) from={tedge+3*per} to={tedge+12*per}
 .meas tran peak_mv param='1e3*max(highest-level, level-lowest)'

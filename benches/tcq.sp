@@ -1,7 +1,7 @@
 tcq: clock edge to D of one slice, 5 mV past its own thresholds, each decision after an opposite one
 .param vdd=1.2 fclk=1e9 vcm=0.75 overdrive=5m
 .param per={1/fclk} tedge=0.5n
-.param lsb=0.08m far=60m
+.param lsb=0.08m far=60m tmax=5p
 * the harness's two searches (10 bits each, every trial after a conditioning symbol) end by edge 42,
 * and the last decision is taken at edge 43; the timed decisions start at edge 45
 .param tfast={tedge+45n}
@@ -75,8 +75,11 @@ crouteb db 0 16f
 .ic v(xs.gp)={vcm} v(xs.xmux.mux_gp)={vcm} v(xs.gn)={vcm} v(xs.xmux.mux_gn)={vcm} v(xs.grp)={vcm}
 + v(xs.xmux.mux_grp)={vcm} v(xs.grn)={vcm} v(xs.xmux.mux_grn)={vcm}
 .ic v(d)=0 v(db)={vdd}
-* ten timed edges; the run ends a quarter period after the last edge, which only closes the one before
-.tran {per/4} {tfast+10.25*per}
+* ten timed edges; the run ends a quarter period after the last edge, which only closes the one before.
+* ngspice's own step control takes 40 to 50 ps while the latch regenerates, and gear then overstates
+* the growth of the regenerating pair: clock to D read 33 ps early at ss_cold. The step is held to
+* tmax; at half of it the figure moves by less than 1 ps
+.tran {per/4} {tfast+10.25*per} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames

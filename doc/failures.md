@@ -649,3 +649,15 @@ about 2.4 mV at each outer threshold at 100 mV, and the model then agreed within
 at ss_cold, 1.30 at ss_hot and 0.80 at ff_hot (the same runs with the pull, 2026-12-27). At ss_hot
 the slicer's thresholds after a 0 and after a 1 lie about 1.1 mV apart and the model, which has no
 memory of the last decision, sits at the after-0 side: that is the 1.30 mV.
+
+## tcq: a long time step hid 33 ps of clock to D
+
+Every deck gave ngspice tstep = per/4 and no maximum step, so it took steps of 40 to 50 ps while the
+latch regenerated, and gear integration then overstated the growth of the regenerating pair. tcq
+at ss_cold read 432.0 ps (falling D; 416.5 ps rising). With the step held to 5 ps it reads 465.1 ps,
+and 465.6 ps at 2.5 ps (bench runs of tcq at ss_cold on the extracted core, 2026-12-27): clk_to_q
+is missed by 15 ps. The same step moved the core's own clock to D at ss_cold from 371.7 to 399.8 ps
+(400.6 ps at 2.5 ps), the kickback at ss_cold from 5.53 to 5.42 mV (5.43 mV at 2.5 ps), and
+clk_to_q_2ghz at ff_hot from 184.6 to 206.5 ps (signoff sim of tcq, kick and the core's tcq at each
+corner, 2026-12-27). The threshold searches hardly move (thr at ss_hot, 200 mV: 2.569 mV against
+2.558 mV with a 5 ps step), so only the timed decks, tcq, core_tcq and kick, hold the step to 5 ps.
