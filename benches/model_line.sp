@@ -1,22 +1,24 @@
 model_line: the model's line block, the outer thresholds of three slices that share one line and one ladder
 .param vdd=1.2 vcm=0.75 vref=0.1
-.param per=1n tedge=0.5n tw=210p s0=6m steps=7
+.param per=1n tedge=0.5n tw=210p s0=6m steps=7 idle=2
 .param guessu=66.7m guessl=-66.7m ratio=0.6667
 .include ../spice/slice.spice
 .include ../spice/slicer.spice
 
-* supply, clock and the search window (0.7 to 0.92 of each period, after D has settled)
+* supply, clock and the search window (0.7 to 0.92 of each period, after D has settled). The first
+* decisions after the start can be wrong (at ss_hot one sent the upper search 5 mV the wrong way, which
+* its later steps could not undo), so the search begins after idle periods
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
 rclk clks clk 50
-vwin win 0 pulse(0 1 {tedge+0.7*per} 10p 10p 200p {per})
+vwin win 0 pulse(0 1 {tedge+(idle+0.7)*per} 10p 10p 200p {per})
 
 * bench search: the input moves by s0/2^n against decision n, so after the last step it sits
 * within s0/2^(steps-1) of the threshold; the line is driven through 50 ohm each side
 .subckt search d inp inn win guess=0
 cacc acc 0 1p
 racc acc 0 1e15
-bstep 0 acc i={1p*s0/tw}*pow(0.5, (time-tedge-0.7*per)/per)*(1-2*v(d)/vdd)*v(win)
+bstep 0 acc i={1p*s0/tw}*pow(0.5, (time-tedge-(idle+0.7)*per)/per)*(1-2*v(d)/vdd)*v(win)
 binp inps 0 v={vcm}+0.5*({guess}+v(acc))
 binn inns 0 v={vcm}-0.5*({guess}+v(acc))
 rinp inps inp 50
@@ -83,7 +85,7 @@ cdl0 dl0 0 16f
 .ic v(du2)=0 v(du1)=0 v(du0)=0 v(dl2)=0 v(dl1)=0 v(dl0)=0
 + v(xu.db2)={vdd} v(xu.db1)={vdd} v(xu.db0)={vdd} v(xl.db2)={vdd} v(xl.db1)={vdd} v(xl.db0)={vdd}
 * the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+(steps+0.25)*per}
+.tran {per/4} {tedge+(idle+steps+0.25)*per}
 .control
 run
 let last = length(time)-1
