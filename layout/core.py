@@ -13,7 +13,7 @@ DEVICES = {
     "M8b": ("nmos", "7.5u", "0.2u", 3, "RFN", "TAIL", "P"),
     "M9a": ("nmos", "7.5u", "0.2u", 3, "RFP", "TAIL", "Q"),
     "M9b": ("nmos", "7.5u", "0.2u", 3, "RFP", "TAIL", "Q"),
-    "M7": ("nmos", "20u", "0.13u", 10, "CK", "TAIL", "VSS"),
+    "M7": ("nmos", "26u", "0.13u", 13, "CK", "TAIL", "VSS"),
     # gate capacitors, all four alike, each in two halves placed like the input pairs, above them
     "G1a": ("nmos", "1.5u", "2u", 1, "INP", "VSS", "VSS"),
     "G1b": ("nmos", "1.5u", "2u", 1, "INP", "VSS", "VSS"),
@@ -28,8 +28,8 @@ DEVICES = {
     "M4": ("nmos", "10u", "0.2u", 4, "X", "Q", "Y"),
     "M5": ("pmos", "6u", "0.13u", 4, "Y", "VDD", "X"),
     "M6": ("pmos", "6u", "0.13u", 4, "X", "VDD", "Y"),
-    "M10": ("pmos", "6u", "0.13u", 3, "CK", "VDD", "P"),
-    "M11": ("pmos", "6u", "0.13u", 3, "CK", "VDD", "Q"),
+    "M10": ("pmos", "5u", "0.13u", 2, "CK", "VDD", "P"),
+    "M11": ("pmos", "5u", "0.13u", 2, "CK", "VDD", "Q"),
     "M12": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "X"),
     "M13": ("pmos", "6u", "0.13u", 2, "CK", "VDD", "Y"),
     # trim capacitors on P and Q, binary weighted: bits 2 to 5 of fingers four units wide, bits 0 and 1
@@ -56,10 +56,10 @@ DEVICES = {
     **{f"D{side}{k}": ("nmos", "0.3u" if k in (4, 6) else "0.6u", "0.17u", 1, "VSS", "VSS", "VSS")
        for side in "PQ" for k in range(8)},
     # set-reset latch, set side left and reset side right
-    "L1": ("pmos", "2u", "0.13u", 1, "X", "VDD", "SI"),
-    "L2": ("nmos", "0.3u", "0.13u", 1, "X", "VSS", "SI"),
-    "L3": ("pmos", "2u", "0.13u", 1, "Y", "VDD", "RI"),
-    "L4": ("nmos", "0.3u", "0.13u", 1, "Y", "VSS", "RI"),
+    "L1": ("pmos", "2.5u", "0.13u", 1, "X", "VDD", "SI"),
+    "L2": ("nmos", "0.375u", "0.13u", 1, "X", "VSS", "SI"),
+    "L3": ("pmos", "2.5u", "0.13u", 1, "Y", "VDD", "RI"),
+    "L4": ("nmos", "0.375u", "0.13u", 1, "Y", "VSS", "RI"),
     "L5": ("pmos", "3u", "0.13u", 2, "X", "VDD", "D"),
     "L6": ("nmos", "3u", "0.13u", 3, "RI", "VSS", "D"),
     "L7": ("pmos", "3u", "0.13u", 2, "Y", "VDD", "DB"),
@@ -88,12 +88,12 @@ ROWS = [
      ["DQ6", "CQH", "CQ1", "CQ2", "CQ3", "DQ7"]),
     (14.6, "up", 0.6, "M7", ["M8a", "M9a", "M2a", "M1a"], ["M8b", "M9b", "M2b", "M1b"]),
     (22.75, "up", 0.6, None, ["M3"], ["M4"]),
-    (22.75, "down", 0.26, None, [3.0, "G4a", "G3a", "G2a", "G1a"], [3.0, "G4b", "G3b", "G2b", "G1b"]),
+    (22.75, "down", 0.26, None, [3.77, "G4a", "G3a", "G2a", "G1a"], [3.77, "G4b", "G3b", "G2b", "G1b"]),
     (32.5, "down", 0.6, None, ["M5", "M12", "L1", "+L13", "+L5", "L11", 2.475, "M11"],
      ["M6", "M13", "L3", "+L14", "+L7", "L9", 2.475, "M10"]),
     # inverter nmos under their pmos; the pull-downs under none, each beside the inverter that
     # drives it (L8 by SI's on the set side, L6 by RI's on the reset side), so SI and RI stay short
-    (31.3, "up", 0.6, None, [4.86, "^L2"], [4.86, "^L4"]),
+    (31.225, "up", 0.6, None, [4.86, "^L2"], [4.86, "^L4"]),
     (31.1, "up", 0.6, None, [8.2, "^L18", "^L12"], [8.2, "^L16", "^L10"]),
     (30.6, "up", 0.6, None, [11.3, "L8"], [11.3, "L6"]),
 ]
@@ -102,7 +102,8 @@ ROWS = [
 # joined by the links below. The two nets of a pair swap heights at the axis (twists), so each sees
 # what the other sees in the mirror. A comb whose net has no track is joined to its row's other combs.
 # in the latch channel a pair's tracks lie 0.7 um apart or either side of VSS or CK: side coupling
-# between nets that switch against each other costs the most. SI and RI keep to their own halves
+# between nets that switch against each other costs the most. SI and RI keep to their own halves, on
+# tracks just under the pmos row, so that their drops stay short (about 4 ps of clock to D at ss_cold)
 TRACKS = [
     ("VSS", 0.5), ("TP5", 1.1), ("TQ5", 1.1), ("P", 3.3, "left"), ("Q", 3.3, "right"),
     ("VSS", 5.5), ("TP5", 6.0), ("TQ5", 6.0), ("TP4", 6.5), ("TQ4", 6.5), ("TP0", 7.0), ("TQ0", 7.0),
@@ -114,18 +115,19 @@ TRACKS = [
     ("P", 20.4, "left"), ("Q", 20.4, "right"), ("Q", 21.8, "left"), ("P", 21.8, "right"),
     ("VSS", 22.65),
     ("CK", 25.8), ("X", 26.9, "left"), ("Y", 26.9, "right"), ("Y", 27.6, "left"), ("X", 27.6, "right"),
-    ("SI", 28.4, "left"), ("RI", 28.4, "right"), ("VSS", 29.2),
+    ("VSS", 29.2),
     ("D", 30.0, "left"), ("DB", 30.0, "right"), ("CK", 30.8), ("DB", 31.6, "left"), ("D", 31.6, "right"),
+    ("SI", 32.45, "left"), ("RI", 32.45, "right"),
     ("VDD", 37.2), ("VSS", 39.4),
 ]
 # stubs: a pair's tracks end at the same distance from the axis, though one net's farthest drop
 # lies nearer: net, y, x
-STUBS = [("INN", 18.15, -13.44), ("INN", 17.7, 13.44), ("RFN", 19.5, -7.56), ("RFN", 19.05, 7.56)]
+STUBS = [("INN", 18.15, -14.06), ("INN", 17.7, 14.06), ("RFN", 19.5, -8.18), ("RFN", 19.05, 8.18)]
 # vertical Metal3 joining the tracks of a net at x, over the whole height or between two heights.
-# P and Q climb from the trim arrays outside the input row. CK has no track by the input row: the
-# tail's gate climbs the axis to the latch's lower CK track, as far from P's drop of M3 as from Q's
-# of M4, and ends 1.1 um below the twist of X and Y
-LINKS = [("VSS", -16.6), ("VSS", 16.6), ("VDD", 17.4), ("P", -15.6), ("Q", 15.6),
+# P and Q climb from the trim arrays between the two outer input devices. CK has no track by the
+# input row: the tail's gate climbs the axis to the latch's lower CK track, as far from P's drop of M3
+# as from Q's of M4, and ends 1.1 um below the twist of X and Y
+LINKS = [("VSS", -16.6), ("VSS", 16.6), ("VDD", 17.4), ("P", -11.68), ("Q", 11.68),
          ("TP5", -5.0, 1.0, 6.2), ("TQ5", 5.0, 1.0, 6.2),
          ("CK", -3.9, 25.7, 30.9), ("CK", 3.9, 25.7, 30.9)]
 # twists: the first net climbs from its lower left track to its upper right one on Metal3 at x - 0.3,

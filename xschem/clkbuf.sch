@@ -16,19 +16,19 @@ C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {CLK comes through 50 ohm, so the input can be wide} -60 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M2 l=0.13u w=22u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l5 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} -20 -40 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -10 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {strong: fast CK rise} -60 5 0 0 0.2 0.2 {}
+T {strong: fast CK rise; 22 um against 15 um takes 3 ps off clock to D at ss_cold for 12 uW} -60 5 0 0 0.2 0.2 {}
 T {output} 260 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=0.13u w=21u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 sig_type=std_logic lab=clock_inverted}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {for the tail and precharge; each 50% more saves about 15 ps at ss_cold and costs 0.1 mW at tt} 240 -155 0 0 0.2 0.2 {}
+T {for the tail and precharge; both stages 50% wider save about 11 ps at ss_cold and cost 0.15 mW at tt over three slices} 240 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M4 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -70 0 1 {name=l13 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 280 -40 0 0 {name=l14 sig_type=std_logic lab=clock_inverted}

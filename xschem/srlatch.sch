@@ -5,23 +5,23 @@ V {}
 S {}
 E {}
 T {input inverters} -40 -360 0 0 0.3 0.3 {}
-T {wide p, small n: early trip on a falling X or Y; 2 um p with the drivers below (core map: the undecided span stays narrow)} -40 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide p, small n: early trip on a falling X or Y, below the winner's dip; 2.5 um p and 0.375 um n drive SI and RI 8 ps sooner at ss_cold than 2 and 0.3 um} -40 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=lM1_20_-230 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=lM1_-20_-200 lab=SB}
 C {lab_pin.sym} 20 -170 0 0 {name=lM1_20_-170 lab=SI}
 C {lab_pin.sym} 20 -200 0 0 {name=lM1_20_-200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M2 l=0.13u w=0.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 0 {name=lM2_20_-110 lab=SI}
 C {lab_pin.sym} -20 -80 0 0 {name=lM2_-20_-80 lab=SB}
 C {lab_pin.sym} 20 -50 0 0 {name=lM2_20_-50 lab=VSS}
 C {lab_pin.sym} 20 -80 0 0 {name=lM2_20_-80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -230 0 0 {name=lM3_180_-230 lab=VDD}
 C {lab_pin.sym} 140 -200 0 0 {name=lM3_140_-200 lab=RB}
 C {lab_pin.sym} 180 -170 0 0 {name=lM3_180_-170 lab=RI}
 C {lab_pin.sym} 180 -200 0 0 {name=lM3_180_-200 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -80 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -80 0 0 {name=M4 l=0.13u w=0.375u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -110 0 0 {name=lM4_180_-110 lab=RI}
 C {lab_pin.sym} 140 -80 0 0 {name=lM4_140_-80 lab=RB}
 C {lab_pin.sym} 180 -50 0 0 {name=lM4_180_-50 lab=VSS}

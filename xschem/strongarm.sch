@@ -29,8 +29,8 @@ C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=RFP}
 C {lab_pin.sym} 500 -70 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 500 -100 0 0 {name=l16 lab=VSS}
 T {tail} -40 10 0 0 0.3 0.3 {}
-T {W and min L for speed: 20 um was the knee of clock to D at ss_cold} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W and min L for speed: 26 um takes 6 ps off clock to D at ss_cold against 20 um, for 23 uW a slice, mostly its gate on CK} -40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M7 l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=VSS}
@@ -59,13 +59,13 @@ C {lab_pin.sym} 140 -420 0 0 {name=l34 lab=X}
 C {lab_pin.sym} 180 -390 0 0 {name=l35 lab=Y}
 C {lab_pin.sym} 180 -420 0 0 {name=l36 lab=VDD}
 T {precharge} 320 -510 0 0 0.3 0.3 {}
-T {P and Q: 6 um, since at 3 um they stayed 125 mV short of VDD at ss_hot and kept 20 mV of the last decision} 320 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -420 0 0 {name=M10 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P and Q: 5 um, one drain strip; at 3 um they stayed 125 mV short of VDD at ss_hot and kept 20 mV of the last decision, at 4 um 1.4 mV} 320 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -420 0 0 {name=M10 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -450 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 340 -420 0 0 {name=l38 lab=CK}
 C {lab_pin.sym} 380 -390 0 0 {name=l39 lab=P}
 C {lab_pin.sym} 380 -420 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=M11 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -420 0 0 {name=M11 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 -450 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 460 -420 0 0 {name=l42 lab=CK}
 C {lab_pin.sym} 500 -390 0 0 {name=l43 lab=Q}

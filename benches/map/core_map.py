@@ -44,7 +44,8 @@ CORNERS = {
 }
 SEEDS = range(1, 11)
 
-# the drawn core as it stands (layout/core.py and the leaf schematics); w is a device's whole width
+# the map's reference sizes, the core as drawn when the map began; a point gives the sizes that differ.
+# w is a device's whole width
 BASE = {
     # strongarm
     "in_w": 15, "in_l": 0.3, "in_ng": 6,
