@@ -92,7 +92,9 @@ cb_u db_u 0 16f
 .ic v(xu.gp)={vcm} v(xu.xmux.mux_gp)={vcm} v(xu.gn)={vcm} v(xu.xmux.mux_gn)={vcm} v(xu.grp)={vcm} v(xu.xmux.mux_grp)={vcm} v(xu.grn)={vcm} v(xu.xmux.mux_grn)={vcm}
 .ic v(d_p)=0 v(db_p)={vdd} v(d_n)=0 v(db_n)={vdd} v(d_l)=0 v(db_l)={vdd} v(d_u)=0 v(db_u)={vdd}
 * the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+(steps+0.25)*per}
+* the step is held to 20 ps: under ngspice's own control of 40 to 50 ps steps the timestep collapsed
+* once at ff_hot (model_blocks, the planted trim-driver fault), and held to 20 ps the run is no slower
+.tran {per/4} {tedge+(steps+0.25)*per} 0 20p
 .control
 run
 let last = length(time)-1

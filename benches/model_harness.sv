@@ -8,7 +8,7 @@ module model_harness (
 );
   localparam int BITS = 5;
   localparam int START = 4;
-  localparam int BLOCK = 8;
+  localparam int BLOCK = 12;
 
   // symbols: idle, the trials of six searches (comparator 2, 1 and 0, each after a 0 and after a 1),
   // and a conditioning level far below (dac code 0) or far above (the top code)
@@ -43,8 +43,8 @@ module model_harness (
     begun <= 1'b1;
 
   // symbols change on the bench's step clock, 0.4 period after each rising edge. In each block of
-  // eight, a trial after a 1 follows far above or a trial higher up, and a trial after a 0 follows
-  // far below or a trial lower down
+  // twelve, every trial after a 1 follows far above and every trial after a 0 far below, so that the
+  // history holds even where a threshold lies far from the model's
   always_ff @(negedge step) begin
     logic [2:0] next;
     logic [BITS-1:0] level;
@@ -52,14 +52,13 @@ module model_harness (
     level = BITS'(1) << (BITS - 1);
     if (slot >= START && slot < START + BLOCK * BITS) begin
       case ((slot - START) % BLOCK)
-        0: begin next = FAR; level = '1; end
         1: next = UPPER1;
-        2: next = MIDDLE1;
-        3: next = LOWER1;
-        4: begin next = FAR; level = '0; end
-        5: next = LOWER0;
-        6: next = MIDDLE0;
-        default: next = UPPER0;
+        3: next = MIDDLE1;
+        5: next = LOWER1;
+        7: next = LOWER0;
+        9: next = MIDDLE0;
+        11: next = UPPER0;
+        default: begin next = FAR; level = (slot - START) % BLOCK < 6 ? '1 : '0; end
       endcase
       if (next != FAR) level = trial[next - 1];
     end

@@ -85,7 +85,9 @@ cdl0 dl0 0 16f
 .ic v(du2)=0 v(du1)=0 v(du0)=0 v(dl2)=0 v(dl1)=0 v(dl0)=0
 + v(xu.db2)={vdd} v(xu.db1)={vdd} v(xu.db0)={vdd} v(xl.db2)={vdd} v(xl.db1)={vdd} v(xl.db0)={vdd}
 * the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+(idle+steps+0.25)*per}
+* the step is held to 20 ps: under ngspice's own control of 40 to 50 ps steps the timestep collapsed
+* once at ff_hot (model_blocks, the planted trim-driver fault), and held to 20 ps the run is no slower
+.tran {per/4} {tedge+(idle+steps+0.25)*per} 0 20p
 .control
 run
 let last = length(time)-1

@@ -90,9 +90,9 @@ croute0 d0 0 16f
 + v(xs.xs0.gp)={vcm} v(xs.xs0.xmux.mux_gp)={vcm} v(xs.xs0.gn)={vcm} v(xs.xs0.xmux.mux_gn)={vcm}
 + v(xs.xs0.grp)={vcm-half_taps} v(xs.xs0.xmux.mux_grp)={vcm-half_taps} v(xs.xs0.grn)={vcm+half_taps} v(xs.xs0.xmux.mux_grn)={vcm+half_taps}
 .ic v(d2)=0 v(d1)=0 v(d0)=0 v(xs.db2)={vdd} v(xs.db1)={vdd} v(xs.db0)={vdd}
-* the last trial is at edge 44 and its decision is read before edge 45; the run ends a quarter period
-* after edge 46, off the clock's breakpoints (see thr.sp)
-.tran {per/4} {tedge+46.25*per}
+* the last trial is at edge 64 and its decision is read before edge 65; the run ends a quarter period
+* after edge 66, off the clock's breakpoints (see thr.sp)
+.tran {per/4} {tedge+66.25*per}
 .control
 set wr_singlescale
 set wr_vecnames

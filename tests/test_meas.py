@@ -185,6 +185,15 @@ def test_model_slicer_threshold_outside_the_window_reads_as_its_edge():
     assert found["d0_after1_mv"] == pytest.approx(-66.9, abs=0.1)
 
 
+def test_model_slicer_threshold_beyond_the_conditioning_level_reads_as_that_level():
+    found = figures(model_slicer, "model_slicer_beyond_conditioning.txt")
+    # the upper comparator gives no 1 at +100 mV, so its search after a 1 reads as +100 mV; after a 0
+    # (behind -100 mV) it searches and ends at its window's top
+    assert found["d2_after1_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert found["d2_after0_mv"] == pytest.approx(66.3 + 15 * 0.1875, abs=1e-6)
+    assert found["d1_after1_mv"] == pytest.approx(-0.3, abs=0.1)
+
+
 # power over each pattern's whole cycles: the records draw 4 times the alternating power in the
 # stretch's first cycle and after it, so a window one cycle off misses by more than 1%
 @pytest.mark.parametrize("name, errors, prbs, alternating, worse", [

@@ -243,9 +243,9 @@ def residuals(name, offsets):
 
 def model_slicer(name, thresholds, guesses, vref=0.1):
     """Whole slicer at fixed codes for the model bench: each comparator's threshold (after 0, after 1),
-    found by six interleaved 5-bit searches by 0.1875 mV about the model's guesses, in blocks of eight
-    symbols: +vref, upper after a 1, middle after a 1, lower after a 1, -vref, lower after a 0, middle
-    after a 0, upper after a 0."""
+    found by six interleaved 5-bit searches by 0.1875 mV about the model's guesses, in blocks of twelve
+    symbols: each trial after a 1 (upper, middle, lower) behind +vref, then each after a 0 (lower,
+    middle, upper) behind -vref."""
     lsb = 0.1875e-3
     searches = {(output, history): Search(5, guesses[output], lsb) for output in ("d2", "d1", "d0") for history in (0, 1)}
     phases = {(output, history): 2 * index + history + 1 for index, output in enumerate(("d2", "d1", "d0"))
@@ -256,8 +256,8 @@ def model_slicer(name, thresholds, guesses, vref=0.1):
 
     schedule = [0.0] * 5
     for _ in range(5):
-        schedule += [vref, trial("d2", 1), trial("d1", 1), trial("d0", 1), -vref, trial("d0", 0), trial("d1", 0),
-                     trial("d2", 0)]
+        schedule += [vref, trial("d2", 1), vref, trial("d1", 1), vref, trial("d0", 1),
+                     -vref, trial("d0", 0), -vref, trial("d1", 0), -vref, trial("d2", 0)]
     schedule += [0.0] * 2
     count = len(schedule)
     levels, pins, phase, decided = run(schedule, thresholds)
@@ -330,6 +330,9 @@ if __name__ == "__main__":
                  {"d2": 66.3e-3, "d1": 0.1e-3, "d0": -67.0e-3})
     model_slicer("model_slicer_out_of_window.txt", {"d2": (70.0e-3, 69.5e-3), "d1": (0.4e-3, -0.3e-3),
                                                     "d0": (-66.1e-3, -66.9e-3)},
+                 {"d2": 66.3e-3, "d1": 0.1e-3, "d0": -66.0e-3})
+    model_slicer("model_slicer_beyond_conditioning.txt", {"d2": (131.0e-3, 129.5e-3), "d1": (0.4e-3, -0.3e-3),
+                                                          "d0": (-66.1e-3, -66.9e-3)},
                  {"d2": 66.3e-3, "d1": 0.1e-3, "d0": -66.0e-3})
     pam4("pam4_clean.txt", [], 72, 1.5e-3, 1.8e-3)
     pam4("pam4_two_wrong.txt", [5, 40], 72, 1.5e-3, 1.8e-3)

@@ -47,7 +47,7 @@ The bench then simulates the whole slicer as it is built (spice/slicer.spice: on
 ladder, each behind 50 ohm a side, and three slices) at vref = 100 mV, at the codes that the model's
 noise-free search gives, with H high. A harness in Icarus (benches/model_harness.sv) runs six
 interleaved 5-bit searches by 0.1875 mV about the model's thresholds, each comparator after a 0 and
-after a 1, and meas/model_slicer.py reads them. The bench prints both sets of thresholds and the
+after a 1 (every trial behind a conditioning symbol at +-vref), and meas/model_slicer.py reads them. The bench prints both sets of thresholds and the
 worst of the six differences as thr_diff_mv (row model_threshold). The model has no memory of the
 last decision, so it is held to both. It also takes the offset seen during calibration as the
 offset in use: the shift between the two modes (kickback behind different source impedances) is
