@@ -235,18 +235,16 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-26, 22:44 UTC on a clean clone (commit bb694c1), verdict SIGNOFF PASS; its signoff part and
+  2026-12-27, 12:20 UTC on a clean clone (commit ce3087a), verdict SIGNOFF PASS; its signoff part and
   table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
   SIGNOFF OPEN (core_clk_to_q on the pending list); doc/runs/signoff_core.txt.
-- The model's parameter files, copied from the model bench of the signoff run of 2026-12-26, 19:20
-  UTC (the same design and decks as the CI run), and make model-records from them (2026-12-26,
-  20:39 UTC), with the untrimmed offset sigma of the same signoff run.
-- The recorded runs ``make crossings``, ``make thr-corners``, ``make thr-seeds``,
-  ``make slicer-residuals`` and ``make tcq-overdrive`` of 2026-12-26 (from 20:38 UTC), and
-  ``make drift`` and ``make cm-shift`` again from 23:05 UTC once cal's residual searches went to 6
-  bits, on the extracted core of this release. Their commands and figures, failures included, are
-  kept in doc/runs.
+- The model's parameter files, copied from the model bench of the same CI run, and make
+  model-records from them (2026-12-27, 12:49 UTC), with the untrimmed offset sigma of the same run.
+- The recorded runs ``make thr-corners``, ``make thr-seeds``, ``make cm-shift``, ``make drift``,
+  ``make slicer-residuals``, ``make crossings`` and ``make tcq-overdrive`` of 2026-12-27 (12:49 to
+  13:27 UTC), on the extracted core of this release. Their commands and figures, failures
+  included, are kept in doc/runs.
 
 The sign-off table marks the rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
 are not drawn; every slice in those runs holds the extracted core. Open rows stand on the pending list of the sign-off configuration with their best
@@ -266,86 +264,91 @@ schematics.
      - Met
    * - Residual offset after calibration, one slice with its calibration loop, 10 seeds a corner
      - 2 mV
-     - 1.80 mV (40 of 40 within 2 mV)
-     - ff_hot, seed 4
+     - 1.31 mV (40 of 40 within 2 mV)
+     - tt, seed 3
      - extracted
      - slicer sign-off
      - yes
    * - Untrimmed offset, sigma of 10 seeds
      - printed
-     - 3.86 mV (3.54, 3.44, 3.86, 3.69)
-     - ss_hot (tt, ss_cold, ss_hot, ff_hot)
+     - 5.33 mV (4.24, 4.04, 4.68, 5.33)
+     - ff_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
    * - Untrimmed offset, mean of 10 seeds
      - printed
-     - 2.22 mV (1.30, 1.64, 2.22, 1.41)
+     - 0.76 mV (0.02, 0.21, 0.76, 0.24)
      - ss_hot (tt, ss_cold, ss_hot, ff_hot)
      - extracted
      - slicer sign-off
      -
    * - Trim reach from mid-code to the nearer end, less four sigma and the mean (goal)
      - 0 mV
-     - +0.76 mV (reach 16.16 mV; 25.5, 21.5 and 36.6 mV at tt, ss_hot and ff_hot)
+     - +0.14 mV (reach 16.49 mV; 26.7, 22.1 and 39.2 mV at tt, ss_hot and ff_hot)
      - ss_cold
      - extracted
      - slicer sign-off
-     - yes
+     - yes, on the ten seeds of sign-off
+   * - The same over thirty seeds at ss_cold (sigma 4.49 mV, mean 0.47 mV)
+     - 0 mV
+     - -1.9 mV
+     - ss_cold
+     - extracted
+     - bench runs of cal, seeds 1 to 30, 2026-12-27 (design failures, the clock-to-D note)
+     - no
    * - Offset on the common mode less offset in use (cal.cm_shift_mv), 10 seeds a corner
      - printed
-     - -0.64 to +0.56 mV (ff_hot); within -0.40 to +0.32 mV at tt, ss_cold and ss_hot
+     - -0.64 to +0.48 mV (ff_hot); within -0.40 to +0.50 mV at tt, ss_cold and ss_hot
      - ff_hot
      - extracted
      - make cm-shift
      -
    * - Outer threshold error, Vref 50 mV
      - 3 mV
-     - 1.54 mV
-     - ss_hot
+     - 0.91 mV
+     - tt
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 100 mV
      - 4 mV
-     - 1.94 mV
-     - ss_hot
+     - 1.33 mV
+     - tt
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 200 mV
      - 6 mV
-     - 2.57 mV
+     - 2.80 mV
      - ss_hot
      - extracted
      - slicer sign-off
      - yes
    * - Outer threshold error, Vref 200 mV, 10 seeds at ss_cold and at ff_hot
      - 6 mV
-     - 4.66 mV (4.16 mV at ff_hot, seed 7); 19 of 20 runs: at ss_cold seed 6 the measurement
-       refused a search with an undecided trial 0.007 mV outside its 1.17 mV bracket (design
-       failures, "thr-seeds: one search refused at ss_cold")
-     - ss_cold, seed 7
+     - 6.30 mV (5.01 mV at ff_hot, seed 10); 19 of 20 runs within 6 mV
+     - ss_cold, seed 3
      - extracted
      - make thr-seeds
-     - yes, for the 19 read
-   * - Clock to D, 5 mV past the slice's own threshold, 1 GHz, worse edge
+     - no, pending
+   * - Clock to D, 5 mV past the slice's own threshold, 1 GHz, worse edge, time step held to 5 ps
      - 450 ps
-     - 432.0 ps (404.0 ps at ss_hot, 251.6 ps at tt)
+     - 443.8 ps (410.1 ps at ss_hot, 256.0 ps at tt)
      - ss_cold
      - extracted
      - slicer sign-off
      - yes
    * - Clock to D, 5 mV, 2 GHz (stretch)
      - 225 ps
-     - no decision within the 250 ps clock-high phase (184.6 ps at ff_hot)
+     - no decision within the 250 ps clock-high phase (206.6 ps at ff_hot)
      - tt, ss_cold, ss_hot
      - extracted
      - slicer sign-off
      - no
    * - Kickback at the input, top PAM4 level, behind 50 ohm (stretch)
      - 5 mV
-     - 5.53 mV (4.26 mV at best)
+     - 5.63 mV (4.35 mV at best)
      - ss_cold
      - extracted
      - slicer sign-off
@@ -367,14 +370,14 @@ schematics.
    * - Power, 1 GHz, decoding, the slicer's VDD (the logic is not included), the worse of PRBS7
        and levels 0 and 3 alternating
      - 2 mW
-     - 1.890 mW (alternating; 1.794 mW over PRBS7)
+     - 1.931 mW (alternating; 1.834 mW over PRBS7)
      - tt
      - extracted
      - slicer sign-off
      - yes
    * - Input-referred noise, an estimate from .noise
      - 1.5 mV rms
-     - 0.93 mV
+     - 1.03 mV
      - ff_hot
      - extracted
      - slicer sign-off
@@ -389,14 +392,14 @@ schematics.
    * - Core alone: clock edge at CK to D, 5 mV (the project's own row: 450 ps less the clock
        buffer's 80 ps)
      - 370 ps
-     - 371.7 ps (150.6 ps at best)
+     - 383.0 ps (181.2 ps at best)
      - ss_cold
      - extracted core
      - core sign-off
      - open
    * - Core alone: DRC, LVS
      - clean, match
-     - no violation; 69 devices and 22 ports match
+     - no violation; 47 devices and 22 ports match
      - none
      - layout
      - core sign-off
@@ -404,47 +407,47 @@ schematics.
    * - Shortest benches at the crossings of the ranges: clock to D, threshold at 100 mV, noise,
        trim reach
      - 450 ps, 4 mV, 1.5 mV, none
-     - 431.6 ps (slow, cold, typical passives); 1.59 mV (fast, hot, worst-case passives); 0.98 mV
-       (fast, hot, worst-case passives); 16.0 mV (slow, cold, best-case passives)
+     - 443.8 ps (slow, cold, typical passives); 1.22 mV (fast, hot, worst-case passives); 1.08 mV
+       (fast, hot, worst-case passives); 16.4 mV (slow, cold, best-case passives); thr at fast, hot
+       and low supply stopped on a collapsed timestep
      - crossings
      - extracted
      - make crossings
-     - yes
+     - yes, for the 15 of 16 runs read
    * - Residual after calibrating at one temperature end and reading at the other, 10 seeds, tt
        process
      - printed
-     - 3.44 mV (calibrated at -20 C, read at 100 C); 1.36 mV the other way; 1.67 mV at the
-       calibration temperature; seed 5 at -20 C stopped on a collapsed timestep, so 9 of 10 seeds
-       calibrated cold
-     - tt process, seed 6
+     - 3.28 mV (calibrated at 100 C, read at -20 C); 2.16 mV the other way; at the calibration
+       temperature 2.47 mV at 100 C (over the residual's 2 mV, pending) and 1.35 mV at -20 C
+     - tt process, seed 3
      - extracted
      - make drift
      -
    * - Residuals of the three slices in the whole slicer, 10 seeds at tt and at ss_cold
      - 2 mV
-     - 1.30 mV (20 of 20 runs)
-     - tt, seed 6
+     - 1.33 mV (20 of 20 runs)
+     - tt, seed 9
      - extracted
      - make slicer-residuals
      - yes, 60 of 60 slices read
-   * - Model threshold positions against the transistors (model against transistors at the
-       model's codes, worst of the three comparators)
+   * - Model threshold positions against the transistors (the model against the whole slicer at the
+       model's codes, each threshold after a 0 and after a 1, worst of the six)
      - 1.5 mV
-     - 0.33 mV (0.18 mV at best)
+     - 0.66 mV (0.54 mV at best)
      - ff_hot
      - model and extracted
      - slicer sign-off
      - yes
    * - Calibration residual over 20000 parts a corner (the model's)
      - printed
-     - sigma 0.26 to 0.52 mV, worst 1.97 mV (no part saturated)
-     - ss_hot
+     - sigma 0.27 to 0.57 mV, worst 2.25 mV (one part of 80000 saturated, at ss_cold)
+     - ff_hot
      - model
      - make model-records
      -
    * - Eye amplitude for a symbol error ratio below 1e-12 (the model's)
      - printed
-     - 22.0 mV (11.2 mV at ss_cold)
+     - 22.5 mV (11.8 mV at ss_cold)
      - ff_hot
      - model
      - make model-records
@@ -458,10 +461,12 @@ schematics.
      - slicer sign-off
      - yes
 
-One of the twenty runs of make thr-seeds (ss_cold, seed 6) gave a search that the measurement
-refuses, and one of the forty runs of make drift (seed 5, calibrated at -20 C) stopped on a collapsed
-timestep (design failures, "Benches: ngspice stopped with "timestep too small""); both stand in
-doc/runs as failures.
+One of the sixteen runs of make crossings (thr at fast, hot and low supply) stopped on a collapsed
+timestep (design failures, "Benches: ngspice stopped with "timestep too small""), and stands in
+doc/runs as a failure. Two recorded runs on mismatch seeds miss a limit for one part each: make
+thr-seeds at ss_cold, seed 3 (6.30 mV against 6 mV), and make drift at the calibration temperature,
+seed 3 at 100 C (2.47 mV against 2 mV). Both stand on the pending list (design failures,
+"Mismatch runs: an outer threshold and a residual over their limits on one part each").
 
 Curves
 ------
@@ -472,18 +477,17 @@ its title.
 .. figure:: thr_error.png
 
    Outer threshold error against reference amplitude at the four corners, no mismatch, and over ten
-   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-26, 20:55 UTC; ss_cold
-   seed 6 gave no figure, see the results). The slicer sign-off
+   mismatch seeds at 200 mV at ss_cold and ff_hot (make thr-seeds, 2026-12-27, 13:03 UTC). The slicer sign-off
    run prints only the worst corner and the range at each reference, so the
    twelve corner points come from a recorded run of the same bench at the same corners (make
-   thr-corners, 2026-12-26, 20:47 UTC), which the script checks against the sign-off run's worst and
+   thr-corners, 2026-12-27, 12:54 UTC), which the script checks against the sign-off run's worst and
    least figures.
    Transistors, drawn core extracted. Script: doc/plots/thr_error.py.
 
 .. figure:: tcq_overdrive.png
 
    Clock to D against overdrive, one slice with the drawn core extracted, trim held at mid-code
-   and not calibrated, at tt and ss_cold (make tcq-overdrive, 2026-12-26, 21:25 UTC). The
+   and not calibrated, at tt and ss_cold (make tcq-overdrive, 2026-12-27, 13:27 UTC). The
    overdrive is taken past the slice's own thresholds after a 0 and after a 1, which the bench
    finds first by two searches; the worse edge is plotted. Script: doc/plots/tcq_overdrive.py.
 
@@ -509,14 +513,14 @@ Area
 The drawn core's area is the core sign-off run's (core.area_um2 = 1397.8 um2). The rest of the
 slicer is not drawn, so its area is an estimate, printed by doc/plots/area.py (``make
 datasheet-plots``). Each device of caltg, trimdrv, clkbuf and the ladder is taken as the bounding
-box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn core is 6.95 times
-the sum of its own devices' boxes (201.1 um2), so the same ratio gives the area that the blocks
+box of the kit's PCell at its size. The sum of these boxes is a floor. The drawn core is 6.80 times
+the sum of its own devices' boxes (205.5 um2), so the same ratio gives the area that the blocks
 would take if drawn like the core. The ladder's three 5 pF MIM capacitors are taken at their PCell's
 size in both columns. The logic is the cell area of the current slicer_ctrl as mapped by Yosys onto
 the kit's standard cells (7809 um2, with the decoder, the bubble flag, re-calibration and the
 register copies that close its timing at 1 GHz) plus
 three flip-flops' area for the ends of DB at the logic's edge (158 um2), at an assumed 70% placement
-utilisation (make datasheet-plots, 2026-12-26 21:39 UTC).
+utilisation (make datasheet-plots, 2026-12-27 13:34 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -532,19 +536,19 @@ utilisation (make datasheet-plots, 2026-12-26 21:39 UTC).
    * - caltg
      - 3
      - 1303 um2
-     - 9054 um2
+     - 8859 um2
    * - trimdrv
      - 3
      - 207 um2
-     - 1441 um2
+     - 1410 um2
    * - clkbuf
      - 3
-     - 108 um2
-     - 747 um2
+     - 119 um2
+     - 811 um2
    * - ladder, rppd
      - 1
      - 221 um2
-     - 1536 um2
+     - 1503 um2
    * - ladder, 3 x 5 pF cmim
      - 1
      - 10408 um2

@@ -308,9 +308,7 @@ Findings
        pull-downs are cut by X and Y falling (its pull-ups plain); latch pmos 6 um and pairs 0.2 um
        long. The drawn wiring of X and Y stays as large a term as any size (design failures, "Core
        map: one sizing for clock to D, power and the trim's reach").
-     - clk_to_q at every corner (432.0 ps at ss_cold, 404.0 ps at ss_hot on the redrawn core with
-       the trim bits in fingers, signoff run of 2026-12-26, 19:20 UTC); make core-map
-       (doc/runs/core_map_latch.txt)
+     - clk_to_q at every corner (R39); make core-map (doc/runs/core_map_latch.txt)
    * - R33
      - tcq applied +-5 mV about 0 V, so with the drawn core's offset one edge saw about 4 mV past
        the threshold at ss_cold.
@@ -325,46 +323,48 @@ Findings
      - high
      - One sizing chosen from a map of the core over the pairs, tail, latch, precharge, SR latch,
        clock buffer and trim, with the drawn wiring net by net; limits first where an aim was out
-       of reach; then the trim bits drawn in fingers, which took 8 fF off P and Q. Reached: clock
-       to D (432.0 ps), power (1.890 mW), the residual (1.80 mV) and the goal (+0.76 mV) within
-       their limits; the offset shift between calibration and use within -0.64 to +0.56 mV at
-       ff_hot in make cm-shift (checked beforehand in the map with the gated keeper, within
-       +-0.65 mV). Not
-       reached: the aims of 405 ps at ss_cold and 1.8 mW at the alternating pattern (behind a
-       tighter drawing of X, Y, P and Q), room in the goal for a 10-seed sigma's scatter, and the
-       core's own 370 ps (371.7 ps, pending).
-     - make core-map (doc/runs/core_map_*.txt, doc/runs/trim_fingers.txt); every row in the
-       signoff run of 2026-12-26, 19:20 UTC and the CI run of 22:44 UTC; make cm-shift
-       (doc/runs/cm_shift.txt, 23:17 UTC)
+       of reach; then the trim bits drawn in fingers, which took 8 fF off P and Q. Reached: power,
+       the residual and the goal within their limits, and clock to D once resized again for the
+       fine step (R39); the offset shift between calibration and use is printed by make cm-shift.
+       Not reached: the aims of 405 ps at ss_cold and 1.8 mW at the alternating pattern, room in
+       the goal for a 10-seed sigma's scatter, and the core's own 370 ps (pending).
+     - make core-map (doc/runs/core_map_*.txt, doc/runs/trim_fingers.txt); every row in the CI
+       run of 2026-12-27, 12:20 UTC; make cm-shift (doc/runs/cm_shift.txt)
    * - R35
      - PRBS7 toggles about 1.45 of the three comparators a cycle; levels 0 and 3 alternating cost
        about 0.09 mW more and went unmeasured.
      - medium
      - pam4 adds 16 symbols of levels 0 and 3 alternating after the 64 checked ones; power_mw is the
        worse of the two patterns, and errors count over both.
-     - pam4 (1.890 mW at the alternating pattern and 1.794 mW over PRBS, tt, signoff run of
-       2026-12-26, 19:20 UTC);
+     - pam4 (1.931 mW at the alternating pattern and 1.834 mW over PRBS, tt, CI run of 2026-12-27,
+       12:20 UTC);
        tests/test_meas.py (either pattern the worse, a missing or short stretch refused)
    * - R36
      - The trim's cover left out the untrimmed offset's mean, the drawn core's own offset.
      - medium
      - The goal takes the reach less four sigma less the mean's distance from mid-code, with the
        mean printed at every corner.
-     - goal trim_cover_margin_mv (+0.76 mV, met, signoff run of 2026-12-26, 19:20 UTC), rows
-       untrimmed_mean_* (1.30 to 2.22 mV)
+     - goal trim_cover_margin_mv (+0.14 mV, met, CI run of 2026-12-27, 12:20 UTC), rows
+       untrimmed_mean_* (0.02 to 0.76 mV)
    * - R37
-     - The model takes offset and gain from the very thresholds it is compared with, on a deck that
-       gives every slice its own 50-ohm line.
+     - Compared on slices with their own lines, the model sat 2.1 to 3.3 mV inside the slicer's outer
+       thresholds.
      - high
-     - Not fixed yet: the model's parameters are to come from block decks that are not the compared
-       configuration, and the comparison from the slicer as built (one line, three slices).
-     - model_threshold (0.33 mV, still the model's own configuration)
+     - A line pull from a three-slice line block; the comparison on the whole slicer, both
+       histories.
+     - model_threshold, 0.66 mV (CI, 2026-12-27)
    * - R38
      - The outer-threshold rows run no mismatch, so calibration has almost nothing to null there.
      - medium
      - Not fixed yet: the model's threshold statistics with per-comparator mismatch, and thr-seeds
        at 50 and 100 mV as well as 200 mV.
-     - recorded run make thr-seeds (200 mV only)
+     - recorded run make thr-seeds (200 mV only; 6.30 mV at ss_cold, seed 3, pending)
+   * - R39
+     - tcq took 40 ps steps while the latch regenerated; at 5 ps clock to D read 465 ps at ss_cold.
+     - high
+     - The timed decks hold 5 ps; inverters, tail, precharge and clock buffer resized, SI and RI
+       moved.
+     - clk_to_q, 443.8 ps (CI, 2026-12-27)
 
 Run times
 ---------
@@ -542,3 +542,12 @@ only the Makefile's corner list and a printout; 20 minutes, the same table row f
 248 to 280 s (1,062 s), pytest 66 s. The budget of 7,200 s is missed by 131 s and stays open
 (signoff/pending, ci_cpu_time; design failures, "CI: the sum of run times over the budget in the
 machine's slow hours").
+
+The CI runs of 2026-12-27 carry more work: the model bench on the whole slicer (about 100 to 120 s a
+corner against 45 s, and the same again under its planted fault) and tcq, core_tcq and kick with the
+step held to 5 ps. The run of 11:10 UTC (commit 619334c, 19 minutes, failed on the planted
+trim-driver fault, design failures, the model note) took 6,073 s of CPU (user 5,998 s, sys 75 s),
+and the final CI run of 12:20 UTC (commit ce3087a, 19 minutes, green, slicer SIGNOFF PASS, core
+SIGNOFF OPEN) 6,164 s (user 6,086 s, sys 78 s): under the 7,200 s budget, so ci_cpu_time has left
+the pending list. Less work took 7,242 to 7,549 s on 2026-12-26, so the machine's speed still moves
+this figure by more than its margin.

@@ -19,8 +19,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import slicer_model as model
 
 # untrimmed offset sigma over 10 seeds, one slice, transistors: the stretch rows untrimmed_sigma_*
-# of the signoff run of 2026-12-26 19:20 UTC, the resized core as drawn with trim fingers
-OFFSET_SIGMA_MV = {"tt": 3.543, "ss_cold": 3.440, "ss_hot": 3.863, "ff_hot": 3.695}
+# of the CI run of 2026-12-27 12:20 UTC
+OFFSET_SIGMA_MV = {"tt": 4.236, "ss_cold": 4.036, "ss_hot": 4.679, "ff_hot": 5.331}
 PARTS = 20000
 SEED = 1
 

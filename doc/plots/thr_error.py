@@ -100,8 +100,8 @@ def main(printout, corners_run, seeds_run, out):
     axes.set_ylim(0, 7)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left", ncol=2)
-    axes.set_title(f"transistors, drawn core extracted: corners ({heading(corners_run)}) checked\n"
-                   f"against the {ci_run(printout)}; seeds: {heading(seeds_run)}", fontsize=8)
+    axes.set_title(f"transistors, drawn core extracted\ncorners: {heading(corners_run)},\nchecked against the "
+                   f"{ci_run(printout)}\nseeds: {heading(seeds_run)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -55,8 +55,8 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26, 22:44 UTC (`.ci/run` on a clean clone of
-commit bb694c1 with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-27, 12:20 UTC (`.ci/run` on a clean clone of
+commit ce3087a with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt and doc/runs/signoff_core.txt; verdicts SIGNOFF PASS for the slicer
 and SIGNOFF OPEN for the core), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot
 (1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the other blocks as
@@ -65,26 +65,26 @@ datasheet (doc/datasheet.rst) gives every row with its corner, source and run.
 
 | row | limit | figure | met |
 |---|---|---|---|
-| residual offset after calibration, 10 seeds a corner | 2 mV | 1.80 mV (ff_hot seed 4); 40 of 40 within 2 mV | yes |
-| offset on the common mode less offset in use (cal.cm_shift_mv, make cm-shift) | printed | -0.64 to +0.56 mV (ff_hot); within -0.40 to +0.32 mV at tt, ss_cold and ss_hot | |
-| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 3.54, 3.44, 3.86, 3.69 mV | |
-| untrimmed offset mean, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 1.30, 1.64, 2.22, 1.41 mV | |
-| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma and the mean (goal) | 25.5, 16.2, 21.5, 36.6 mV | yes, +0.76 mV at ss_cold |
-| outer threshold error, Vref 50 mV | 3 mV | 1.54 mV (ss_hot) | yes |
-| outer threshold error, Vref 100 mV | 4 mV | 1.94 mV (ss_hot) | yes |
-| outer threshold error, Vref 200 mV | 6 mV | 2.57 mV (ss_hot) | yes |
-| clock to D, 5 mV past the slice's own threshold, 1 GHz | 450 ps | 432.0 ps (ss_cold), 404.0 ps (ss_hot) | yes |
-| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at tt, ss_cold and ss_hot; 184.6 ps at ff_hot | no, pending |
-| kickback at the input, top PAM4 level (stretch) | 5 mV | 5.53 mV (ss_cold) | no, pending |
+| residual offset after calibration, 10 seeds a corner | 2 mV | 1.31 mV (tt seed 3); 40 of 40 within 2 mV | yes |
+| offset on the common mode less offset in use (cal.cm_shift_mv, make cm-shift) | printed | -0.64 to +0.48 mV (ff_hot); within -0.40 to +0.50 mV at tt, ss_cold and ss_hot | |
+| untrimmed offset sigma, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 4.24, 4.04, 4.68, 5.33 mV | |
+| untrimmed offset mean, 10 seeds (tt, ss_cold, ss_hot, ff_hot) | printed | 0.02, 0.21, 0.76, 0.24 mV | |
+| trim reach from mid-code (tt, ss_cold, ss_hot, ff_hot) | 4 sigma and the mean (goal) | 26.7, 16.5, 22.1, 39.2 mV | yes, +0.14 mV at ss_cold, on these ten seeds (over thirty it falls short, see the datasheet) |
+| outer threshold error, Vref 50 mV | 3 mV | 0.91 mV (tt) | yes |
+| outer threshold error, Vref 100 mV | 4 mV | 1.33 mV (tt) | yes |
+| outer threshold error, Vref 200 mV | 6 mV | 2.80 mV (ss_hot) | yes |
+| clock to D, 5 mV past the slice's own threshold, 1 GHz, time step held to 5 ps | 450 ps | 443.8 ps (ss_cold), 410.1 ps (ss_hot) | yes |
+| clock to D, 5 mV, 2 GHz (stretch) | 225 ps | no decision within the half period at tt, ss_cold and ss_hot; 206.6 ps at ff_hot | no, pending |
+| kickback at the input, top PAM4 level (stretch) | 5 mV | 5.63 mV (ss_cold) | no, pending |
 | PAM4 errors, 64 symbols after calibration, tt | 0 | 0 | yes |
 | PAM4 errors, every corner | 0 | 0 | yes |
 | cycles from reset release to cal_done | 100 | 79 | yes |
-| power at tt, 1 GHz, decoding (worse of PRBS7 and levels 0 and 3 alternating) | 2 mW | 1.890 mW (alternating; 1.794 mW over PRBS7) | yes |
-| input-referred noise (an estimate from .noise) | 1.5 mV | 0.93 mV (ff_hot) | yes |
-| model threshold against transistors (model against transistors at the same corner) | 1.5 mV | 0.33 mV (ff_hot) | yes |
+| power at tt, 1 GHz, decoding (worse of PRBS7 and levels 0 and 3 alternating) | 2 mW | 1.931 mW (alternating; 1.834 mW over PRBS7) | yes |
+| input-referred noise (an estimate from .noise) | 1.5 mV | 1.03 mV (ff_hot) | yes |
+| model threshold against transistors (the model against the whole slicer at the same corner) | 1.5 mV | 0.66 mV (ff_hot) | yes |
 | RTL bench failures, unknown outputs after reset | 0, 0 | 0, 0 | yes |
 | OpenROAD flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0; +0.026 ns (slow Liberty corner); +0.120 ns (fast) | yes |
-| core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 371.7 ps (ss_cold) | no, pending |
+| core alone: clock edge at CK to D, 5 mV (project's own row) | 370 ps | 383.0 ps (ss_cold) | no, pending |
 | core alone: DRC, LVS, area | clean, matched | clean, matched, 1398 um2 | yes |
 
 signoff marks the slicer's rows "on the schematic" because caltg, trimdrv, clkbuf and the ladder
@@ -92,11 +92,11 @@ are not drawn; the core in every run is the extracted one.
 
 ![layout of the core](doc/core_layout.png)
 
-The decisions of `make sim` (tt, extracted core; run of 2026-12-26 21:32 UTC, benches/run_tt.sh as
+The decisions of `make sim` (tt, extracted core; run of 2026-12-27 13:27 UTC, benches/run_tt.sh as
 `make sim-pam4` runs it) are plotted in doc/pam4_decisions.png by `make decision-plot`: the line
 carries PAM4 through calibration, and the three comparators decode it from cal_done on, 64 PRBS7
-symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.794 mW over the
-PRBS symbols and 1.890 mW over the alternating ones (limit 2 mW).
+symbols and then 16 of levels 0 and 3 alternating, with 0 errors; the supply draws 1.834 mW over the
+PRBS symbols and 1.931 mW over the alternating ones (limit 2 mW).
 
 ## Use
 
@@ -112,9 +112,9 @@ xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenRO
 with venv, and `signoff`, the sign-off command that this project needs and does not contain
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
-system packages that are missing and runs `make test`: about 20 minutes on eight cores, and 7,242 s,
-7,549 s and 7,331 s of CPU in the CI runs of 2026-12-26 at 21:38, 22:44 and 23:27 UTC, over the
-project's budget of 7,200 s (signoff/pending, ci_cpu_time).
+system packages that are missing and runs `make test`: about 19 minutes on eight cores, and 6,164 s
+of CPU (user plus sys) in the CI run of 2026-12-27, 12:20 UTC, within the project's budget of
+7,200 s.
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example
 `make sim-tcq`), and `signoff sim signoff/slicer.toml NAME --corner ss_cold` runs it at another
@@ -123,8 +123,9 @@ rules` runs the project's own scripts for the kit's rules LU.b and wide-metal sp
 flow` takes slicer_ctrl through the kit's OpenROAD flow (flow/run.sh) and prints its route
 violations and slack. The model bench (`python3 model/bench.py`, run by signoff as the bench
 `model`) measures the model's parameters on the transistors at a corner and compares the model's
-thresholds with the transistors'; `make model-records` writes the model's residual statistics and
-symbol error ratio, and `make datasheet-plots` the datasheet's curves and area.
+thresholds with the whole slicer's (one line, one ladder, three slices), every threshold after a 0
+and after a 1; `make model-records` writes the model's residual statistics and symbol error ratio,
+and `make datasheet-plots` the datasheet's curves and area.
 
 The recorded runs, outside CI, simulate the extracted core (build/extracted/core.spice, from
 `signoff extract`) and write their commands and figures, failures included, to doc/runs/:

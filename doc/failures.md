@@ -478,6 +478,10 @@ and 11:58 UTC summed about 12,050 and 13,090 s (the design review's run times). 
    still eight fingers and bit 4 four, the input pairs six fingers each, with their eight end
    dummies on the inputs), which would need the core drawn again and signed off, or fewer
    simulated cycles in thr and cal, whose searches are at the resolution their rows need.
+5. The CI runs of 2026-12-27, with more work in them (the model bench on the whole slicer, the timed
+   decks at a 5 ps step), took 6,073 s (11:10 UTC) and 6,164 s (12:20 UTC) of CPU, within the
+   budget, so the item has left the pending list; the design review's run times give both. No cut
+   was made for it, so the margin rests on the machine's speed, which has moved by a fifth before.
 
 ## Power: 2.03 mW at tt when every comparator toggles
 
@@ -647,8 +651,24 @@ benches/model_line.sp: two whole slicers at code 32 with H low, each on a line a
 own, searched at the upper and at the lower threshold. It read 0.0099 to 0.0132 over the corners,
 about 2.4 mV at each outer threshold at 100 mV, and the model then agreed within 0.56 mV at tt, 0.45
 at ss_cold, 1.30 at ss_hot and 0.80 at ff_hot (the same runs with the pull, 2026-12-27). At ss_hot
-the slicer's thresholds after a 0 and after a 1 lie about 1.1 mV apart and the model, which has no
-memory of the last decision, sits at the after-0 side: that is the 1.30 mV.
+the slicer's thresholds after a 0 and after a 1 lay about 1.1 mV apart, and the model, which has no
+memory of the last decision, sat at the after-0 side.
+
+On the resized core (the clock-to-D note below) three more faults of the bench showed:
+1. The line block's first decision after the start can be wrong. At ss_hot it sent the upper search
+   5 mV the wrong way, which its later steps (6 mV of reach) could not undo, so the pull read 0.0048
+   against about 0.011 elsewhere and model_threshold 1.38 mV. The searches now begin after two idle
+   periods (0.53 mV at ss_hot).
+2. Under the planted trim-driver fault, model_blocks stopped at ff_hot with a timestep of 2e-22 s
+   (CI run of 2026-12-27, 11:10 UTC), so the row gave no value there and the fault went unseen. The
+   block decks now hold the step to 20 ps, at which the same deck ran through and no slower.
+3. Under the same fault the comparison's trials after a 1 that followed another comparator's trial
+   met no 1, and at ff_hot the upper comparator gave no 1 even at +100 mV. Every trial now follows a
+   conditioning symbol at +-vref, and a search whose comparator never gives its history there reads
+   as the conditioning level, beyond which its threshold lies.
+In the CI run of 2026-12-27, 12:20 UTC the pull reads 0.0099 to 0.0135 and model_threshold 0.61 mV at
+tt, 0.64 at ss_cold, 0.54 at ss_hot and 0.66 at ff_hot; under the fault 2.81 mV at tt, ss_cold and
+ss_hot (the search window's edge) and 31.3 mV at ff_hot.
 
 ## tcq: a long time step hid 33 ps of clock to D
 
@@ -661,3 +681,71 @@ is missed by 15 ps. The same step moved the core's own clock to D at ss_cold fro
 clk_to_q_2ghz at ff_hot from 184.6 to 206.5 ps (signoff sim of tcq, kick and the core's tcq at each
 corner, 2026-12-27). The threshold searches hardly move (thr at ss_hot, 200 mV: 2.569 mV against
 2.558 mV with a 5 ps step), so only the timed decks, tcq, core_tcq and kick, hold the step to 5 ps.
+
+## Clock to D at ss_cold: the core resized and the latch's inner tracks moved
+
+With the step held to 5 ps, clk_to_q read 465.1 ps at ss_cold (the note above). A probe of the same
+run (ss_cold, the extracted core) put CK at 52 ps after the edge at CLK, P and Q at half supply at
+127 ps, X and Y through mid-rail at 218 and 255 ps and 10% of VDD apart at 294 ps. The loser then
+took until 374 ps to pass 0.3 V and its inverter's output until 391 ps to pass half supply, while
+the winner, which had dipped to 0.54 V, was back at 0.7 V only at 397 ps. D's falling edge, through
+the pull-down on RI against the pull-up on X and the keeper's pmos, passed half supply at 465 ps.
+
+The sizes were mapped first with the fine step (make core-map POINTS=fine_step,
+doc/runs/core_map_fine_step.txt). No single size gave the 15 ps: larger latch devices or drivers
+were slower, and a smaller X and Y precharge kept the last decision (3.9 mV between after a 0 and
+after a 1 at ss_hot with 4 um). The SR latch inverters at 2.5 um pmos and
+0.375 um nmos gave 7 ps, a tail of 26 um 4 ps and of 30 um 6 ps, and a wider clock buffer 1 to 2 ps;
+with the latch's inner wiring (SI, RI and the core's part of D and DB) halved the map read 18 ps
+less, with X's and Y's cut to 70% 10 ps. On copies of the extracted core (bench runs of tcq at
+ss_cold, 2026-12-27) every capacitor of SI and RI halved gave 13 ps, of D and DB 6.5 ps, of X and Y
+17.5 ps, of P and Q 8.6 ps (and 1.9 mV more trim reach), while an inverter between the latch and
+each of D and DB cost 39 to 51 ps. Then on the drawn core, one change at a time (tcq at ss_cold):
+
+| change | clock to D |
+|---|---|
+| as committed | 465.1 ps |
+| SR latch inverters 2.5 um pmos, 0.375 um nmos | 458.1 ps |
+| SI and RI on tracks just under the pmos row instead of the channel | 454.4 ps |
+| tail 26 um in 13 fingers | 449.2 ps |
+| P and Q links between the two outer input devices instead of outside the row | 448.8 ps |
+| P and Q precharge 5 um in two fingers, clock buffer's first-stage nmos 22 um | 443.8 ps |
+
+Tried and left out: X on a second track over the pmos row (455.1 ps against 454.4, with more X-SI
+coupling), L8 beside its inverter (455.1 ps), P and Q precharge at 4 um (1.4 mV between after a 0
+and after a 1 at ss_hot), the clock buffer's output pmos at 26 um (3 ps for 22 uW a slice) and both
+its stages 50% wider (438 ps for 51 uW a slice, about 2.1 mW at tt), over the power limit.
+
+In the CI run of 2026-12-27, 12:20 UTC clk_to_q reads 256.0, 443.8, 410.1 and 207.6 ps at tt,
+ss_cold, ss_hot and ff_hot, and the rows that could move hold: power 1.931 mW at the alternating
+pattern (1.834 mW over PRBS7), residual_offset 1.31 mV (tt, seed 3), the goal +0.14 mV at ss_cold,
+the outer thresholds 0.91, 1.33 and 2.80 mV, noise 1.03 mV (ff_hot) and zero PAM4 errors. Of the
+listed misses, the kickback reads 5.63 mV at ss_cold (5.42 mV with the fine step before, 4% more),
+clk_to_q_2ghz 206.6 ps at ff_hot (206.5 ps) and core_clk_to_q 383.0 ps at ss_cold (399.8 ps).
+
+The goal's margin fell from +0.76 to +0.14 mV, though the reach at ss_cold rose from 16.16 to 16.49
+mV, because the ten seeds' untrimmed sigma rose from 3.44 to 4.04 mV. The kit draws mismatch per
+device instance, in the netlist's order, so any change to the core's devices gives the ten seeds new
+draws. Over thirty seeds (bench runs of cal at ss_cold, 2026-12-27) the core as committed before
+read a sigma of 4.84 mV and a mean of 2.41 mV, the resized core 4.49 and 0.47 mV. Neither reach
+covers four sigma and the mean of that larger draw (21.8 and 18.4 mV), so the goal holds on the ten
+seeds that sign-off runs, not on the part population.
+
+## Mismatch runs: an outer threshold and a residual over their limits on one part each
+
+The recorded runs on the resized core (2026-12-27, from 12:49 UTC) give new mismatch draws, since
+the kit draws mismatch per device instance in the netlist's order. Two of them miss a limit on one
+part each:
+1. make thr-seeds: the outer threshold at 200 mV reads 6.30 mV at ss_cold, seed 3, against 6 mV
+   (upper +6.30 and +6.25 mV, lower -4.99 and -4.82 mV after a 0 and after a 1, so the reference
+   pair acts about 4% weaker than the signal pair on that part). The other 19 runs read at most
+   5.54 mV. Over seeds 1 to 20 at ss_cold (the ten more as bench runs of thr, 2026-12-27) the rms
+   error reads 3.25 mV on the resized core and 3.04 mV on the core as committed before (19 read),
+   whose worst was 4.66 mV, so the row holds for the typical part and not for every part on either
+   core.
+2. make drift: calibrated and read at 100 C with tt devices, seed 3 (untrimmed -5.28 mV) ends at
+   code 34 with 2.47 mV after a 0 and 2.01 mV after a 1, against the residual's 2 mV. The votes at
+   the trial codes 36 and 35 split near evenly under the bench's 1 mV of noise, so both bits were
+   cleared. The four sign-off corners read at most 1.31 mV over their ten seeds each.
+Both stand on the pending list. Not fixed: the outer thresholds under mismatch are the open review
+item on the model's threshold statistics with per-comparator mismatch.
