@@ -1,25 +1,14 @@
 model_blocks: the model's block bench, four slices searched at their thresholds, two of them on ladders
 .param vdd=1.2 vcm=0.75 vref=0.1
-.param per=1n tedge=0.5n tw=210p s0=24m steps=9
+.param per=1n tedge=0.5n tw=210p s0=24m steps=9 idle=2
 .include ../spice/slice.spice
+.include search.spice
 
-* supply, clock and the search window (0.7 to 0.92 of each period, after D has settled)
+* supply, clock and the search window (benches/search.spice)
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
 rclk clks clk 50
-vwin win 0 pulse(0 1 {tedge+0.7*per} 10p 10p 200p {per})
-
-* bench search: the input moves by s0/2^n against decision n, so after the last step it sits
-* within s0/2^(steps-1) of the threshold; the input reaches the slice through 50 ohm each side
-.subckt search d inp inn win guess=0
-cacc acc 0 1p
-racc acc 0 1e15
-bstep 0 acc i={1p*s0/tw}*pow(0.5, (time-tedge-0.7*per)/per)*(1-2*v(d)/vdd)*v(win)
-binp inps 0 v={vcm}+0.5*({guess}+v(acc))
-binn inns 0 v={vcm}-0.5*({guess}+v(acc))
-rinp inps inp 50
-rinn inns inn 50
-.ends
+vwin win 0 pulse(0 1 {tedge+(idle+0.7)*per} 10p 10p 200p {per})
 
 * the two gain slices each on a ladder of their own at vref, behind 50 ohm each side as in the
 * slicer; the others with no reference, on the common mode through 50 ohm
@@ -94,7 +83,7 @@ cb_u db_u 0 16f
 * the run ends a quarter period after a clock edge, off the clock's breakpoints (see thr.sp)
 * the step is held to 20 ps: under ngspice's own control of 40 to 50 ps steps the timestep collapsed
 * once at ff_hot (model_blocks, the planted trim-driver fault), and held to 20 ps the run is no slower
-.tran {per/4} {tedge+(steps+0.25)*per} 0 20p
+.tran {per/4} {tedge+(idle+steps+0.25)*per} 0 20p
 .control
 run
 let last = length(time)-1

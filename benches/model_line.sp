@@ -4,26 +4,13 @@ model_line: the model's line block, the outer thresholds of three slices that sh
 .param guessu=66.7m guessl=-66.7m ratio=0.6667
 .include ../spice/slice.spice
 .include ../spice/slicer.spice
+.include search.spice
 
-* supply, clock and the search window (0.7 to 0.92 of each period, after D has settled). The first
-* decisions after the start can be wrong (at ss_hot one sent the upper search 5 mV the wrong way, which
-* its later steps could not undo), so the search begins after idle periods
+* supply, clock and the search window (benches/search.spice)
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} {tedge} 50p 50p {per/2-50p} {per})
 rclk clks clk 50
 vwin win 0 pulse(0 1 {tedge+(idle+0.7)*per} 10p 10p 200p {per})
-
-* bench search: the input moves by s0/2^n against decision n, so after the last step it sits
-* within s0/2^(steps-1) of the threshold; the line is driven through 50 ohm each side
-.subckt search d inp inn win guess=0
-cacc acc 0 1p
-racc acc 0 1e15
-bstep 0 acc i={1p*s0/tw}*pow(0.5, (time-tedge-(idle+0.7)*per)/per)*(1-2*v(d)/vdd)*v(win)
-binp inps 0 v={vcm}+0.5*({guess}+v(acc))
-binn inns 0 v={vcm}-0.5*({guess}+v(acc))
-rinp inps inp 50
-rinn inns inn 50
-.ends
 
 * two whole slicers, each on a line and a reference of its own: one searched at its upper threshold,
 * the other at its lower one; every slice at code 32 with H low and CAL low, as in the block bench

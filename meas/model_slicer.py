@@ -13,7 +13,7 @@ BITS = 5
 OUTPUTS = ("d2", "d1", "d0")
 
 
-def beyond_conditioning(inputs, decided, chosen, history, sources):
+def beyond_conditioning(decided, chosen, history, sources):
     """The conditioning level where every trial of a search follows the other decision, else None."""
     index = np.nonzero(chosen)[0]
     if not len(index) or index[0] == 0:
@@ -32,7 +32,7 @@ def measure(path):
         decided = decisions(record, output, edges, period, vdd)
         for history in (0, 1):
             chosen = phase == 2 * index + history + 1
-            value = beyond_conditioning(inputs, decided, chosen, history, sources)
+            value = beyond_conditioning(decided, chosen, history, sources)
             if value is not None:
                 print(f"note: {output.upper()} never gave a {history} at the conditioning level, so its threshold lies beyond it")
             else:

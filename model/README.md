@@ -37,9 +37,9 @@ core and the schematic blocks.
 | noise | noise | the project's .noise estimate of one slice while it integrates |
 | tau | model_regen | decision delays at 4 mV and 40 mV past the offset: their difference over ln 10 |
 
-Each block deck finds its thresholds by bench searches in one transient: the input moves by s0 / 2^n against
-decision n, so the slice is never driven by the calibration logic and its trim code is set by the
-bench.
+Each block deck finds its thresholds by bench searches in one transient (benches/search.spice):
+after two idle periods the input moves by s0 / 2^n against decision n, so the slice is never driven
+by the calibration logic and its trim code is set by the bench.
 
 ## Agreement with the transistors
 
