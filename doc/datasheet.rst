@@ -235,12 +235,12 @@ Results
 The runs that made the figures:
 
 - The sign-off run of the slicer, ``signoff run signoff/slicer.toml``, inside the CI run of
-  2026-12-27, 12:20 UTC on a clean clone (commit ce3087a), verdict SIGNOFF PASS; its signoff part and
+  2026-12-27, 14:11 UTC on a clean clone (commit 4e35ab5), verdict SIGNOFF PASS; its signoff part and
   table are in doc/runs/signoff_slicer.txt.
 - The core's own sign-off run, ``signoff run signoff/core.toml``, inside the same CI run, verdict
   SIGNOFF OPEN (core_clk_to_q on the pending list); doc/runs/signoff_core.txt.
 - The model's parameter files, copied from the model bench of the same CI run, and make
-  model-records from them (2026-12-27, 12:49 UTC), with the untrimmed offset sigma of the same run.
+  model-records from them (2026-12-27, 14:31 UTC), with the untrimmed offset sigma of the same run.
 - The recorded runs ``make thr-corners``, ``make thr-seeds``, ``make cm-shift``, ``make drift``,
   ``make slicer-residuals``, ``make crossings`` and ``make tcq-overdrive`` of 2026-12-27 (12:49 to
   13:27 UTC), on the extracted core of this release. Their commands and figures, failures
@@ -447,7 +447,7 @@ schematics.
      -
    * - Eye amplitude for a symbol error ratio below 1e-12 (the model's)
      - printed
-     - 22.5 mV (11.8 mV at ss_cold)
+     - 22.5 mV (12.0 mV at ss_cold)
      - ff_hot
      - model
      - make model-records

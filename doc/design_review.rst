@@ -329,7 +329,7 @@ Findings
        Not reached: the aims of 405 ps at ss_cold and 1.8 mW at the alternating pattern, room in
        the goal for a 10-seed sigma's scatter, and the core's own 370 ps (pending).
      - make core-map (doc/runs/core_map_*.txt, doc/runs/trim_fingers.txt); every row in the CI
-       run of 2026-12-27, 12:20 UTC; make cm-shift (doc/runs/cm_shift.txt)
+       run of 2026-12-27, 14:11 UTC; make cm-shift (doc/runs/cm_shift.txt)
    * - R35
      - PRBS7 toggles about 1.45 of the three comparators a cycle; levels 0 and 3 alternating cost
        about 0.09 mW more and went unmeasured.
@@ -337,14 +337,14 @@ Findings
      - pam4 adds 16 symbols of levels 0 and 3 alternating after the 64 checked ones; power_mw is the
        worse of the two patterns, and errors count over both.
      - pam4 (1.931 mW at the alternating pattern and 1.834 mW over PRBS, tt, CI run of 2026-12-27,
-       12:20 UTC);
+       14:11 UTC);
        tests/test_meas.py (either pattern the worse, a missing or short stretch refused)
    * - R36
      - The trim's cover left out the untrimmed offset's mean, the drawn core's own offset.
      - medium
      - The goal takes the reach less four sigma less the mean's distance from mid-code, with the
        mean printed at every corner.
-     - goal trim_cover_margin_mv (+0.14 mV, met, CI run of 2026-12-27, 12:20 UTC), rows
+     - goal trim_cover_margin_mv (+0.14 mV, met, CI run of 2026-12-27, 14:11 UTC), rows
        untrimmed_mean_* (0.02 to 0.76 mV)
    * - R37
      - Compared on slices with their own lines, the model sat 2.1 to 3.3 mV inside the slicer's outer
@@ -547,7 +547,9 @@ The CI runs of 2026-12-27 carry more work: the model bench on the whole slicer (
 corner against 45 s, and the same again under its planted fault) and tcq, core_tcq and kick with the
 step held to 5 ps. The run of 11:10 UTC (commit 619334c, 19 minutes, failed on the planted
 trim-driver fault, design failures, the model note) took 6,073 s of CPU (user 5,998 s, sys 75 s),
-and the final CI run of 12:20 UTC (commit ce3087a, 19 minutes, green, slicer SIGNOFF PASS, core
-SIGNOFF OPEN) 6,164 s (user 6,086 s, sys 78 s): under the 7,200 s budget, so ci_cpu_time has left
+the green CI run of 12:20 UTC (commit ce3087a, 19 minutes, slicer SIGNOFF PASS, core SIGNOFF OPEN)
+6,164 s (user 6,086 s, sys 78 s), and the final CI run of 14:11 UTC (commit 4e35ab5, which shares
+the model's block search between its decks; 20 minutes, green, the same table but for the model's
+fourth digit) 6,457 s (user 6,382 s, sys 75 s): under the 7,200 s budget, so ci_cpu_time has left
 the pending list. Less work took 7,242 to 7,549 s on 2026-12-26, so the machine's speed still moves
 this figure by more than its margin.

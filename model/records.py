@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import slicer_model as model
 
 # untrimmed offset sigma over 10 seeds, one slice, transistors: the stretch rows untrimmed_sigma_*
-# of the CI run of 2026-12-27 12:20 UTC
+# of the CI run of 2026-12-27 14:11 UTC
 OFFSET_SIGMA_MV = {"tt": 4.236, "ss_cold": 4.036, "ss_hot": 4.679, "ff_hot": 5.331}
 PARTS = 20000
 SEED = 1

@@ -55,8 +55,8 @@ bubble when the decisions are not a thermometer code.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-27, 12:20 UTC (`.ci/run` on a clean clone of
-commit ce3087a with an empty HOME; its signoff part and signoff's table are in
+Every figure below comes from the CI run of 2026-12-27, 14:11 UTC (`.ci/run` on a clean clone of
+commit 4e35ab5 with an empty HOME; its signoff part and signoff's table are in
 doc/runs/signoff_slicer.txt and doc/runs/signoff_core.txt; verdicts SIGNOFF PASS for the slicer
 and SIGNOFF OPEN for the core), over the corners tt, ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C) and ff_hot
 (1.32 V, 100 C), with the drawn core extracted (capacitance) in every slice and the other blocks as
@@ -112,8 +112,8 @@ xschem, KLayout (with the kit's PCells), Icarus Verilog, Yosys, the kit's OpenRO
 with venv, and `signoff`, the sign-off command that this project needs and does not contain
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the
-system packages that are missing and runs `make test`: about 19 minutes on eight cores, and 6,164 s
-of CPU (user plus sys) in the CI run of 2026-12-27, 12:20 UTC, within the project's budget of
+system packages that are missing and runs `make test`: about 20 minutes on eight cores, and 6,457 s
+of CPU (user plus sys) in the CI run of 2026-12-27, 14:11 UTC, within the project's budget of
 7,200 s.
 
 `make sim-NAME` runs one bench at tt on the extracted core into build/sim/NAME (for example

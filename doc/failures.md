@@ -658,7 +658,9 @@ On the resized core (the clock-to-D note below) three more faults of the bench s
 1. The line block's first decision after the start can be wrong. At ss_hot it sent the upper search
    5 mV the wrong way, which its later steps (6 mV of reach) could not undo, so the pull read 0.0048
    against about 0.011 elsewhere and model_threshold 1.38 mV. The searches now begin after two idle
-   periods (0.53 mV at ss_hot).
+   periods (0.53 mV at ss_hot). The block deck's searches carried the same hazard in a copy of the
+   same subcircuit; both decks now include one, benches/search.spice, with the idle periods (the
+   block thresholds moved by under 0.01 mV).
 2. Under the planted trim-driver fault, model_blocks stopped at ff_hot with a timestep of 2e-22 s
    (CI run of 2026-12-27, 11:10 UTC), so the row gave no value there and the fault went unseen. The
    block decks now hold the step to 20 ps, at which the same deck ran through and no slower.
